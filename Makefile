@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# Makefile
+# Build, run and test the Agrelta modulator
+# ---------------------------------------------------------------------------
+
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python3
+SIGNOFF  := signoff
+CONFIG   := signoff/agrelta.toml
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+.PHONY: all run test signoff histograms clean
+
+all: netlist
+
+include mk/logic.mk
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Main job and tests
+# ---------------------------------------------------------------------------
+# run: whole modulator at typical, both modes, +-0.5 V; prints the converted values
+run: $(VENV)/.done netlist
+	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
+
+test: $(VENV)/.done netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/.done netlist
+	$(SIGNOFF) run $(CONFIG)
+
+# Integrator output histograms from the last typical run of `make run`
+histograms: $(VENV)/.done
+	$(PYTHON) doc/plots/histograms.py build/signoff/agrelta.sim.modulator/spec/modulator/tt doc/integrator_histograms.png
+
+clean:
+	rm -rf build
