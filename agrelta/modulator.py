@@ -23,6 +23,10 @@ SUPPLY_NODES = ["vdd#branch", "vrp#branch", "vrn#branch", "v(vrefp)", "v(vrefn)"
 OUTPUT_NODES = ["v(dout0)", "v(dout1)", "v(dout2)"]
 BIAS_CURRENT = 10e-6
 
+# The print step also caps the time step. A 1 ns cap cost twice the CPU time
+# for the same codes up to the first decision within microvolts of a threshold.
+STEPS_PER_CLOCK = 100
+
 DECK = """\
 * agrelta whole circuit, {mode} mode, {vin:+.3f} V differential
 .include {header}
@@ -62,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 1n {stop}
+tran {step} {stop}
 wrdata {data} {saved}
 .endc
 .end
@@ -92,7 +96,7 @@ def write_deck(values, mode, sign):
         vdd=vdd, vrefp=values["vrefp"], vrefn=values["vrefn"], inp=vdd / 2 + vin / 2, inn=vdd / 2 - vin / 2,
         high=period / 2 - 1e-9, period=period, lp=vdd if mode == "low_power" else 0,
         reset_end=RESET_CLOCKS * period, reset_rise=RESET_CLOCKS * period + 1e-9,
-        stop=CLOCKS * period, saved=saved, data=values["folder"] / f"{name}.data"))
+        step=period / STEPS_PER_CLOCK, stop=CLOCKS * period, saved=saved, data=values["folder"] / f"{name}.data"))
     return deck
 
 
@@ -123,6 +127,14 @@ def average_power(data, vdd, start):
     return float(np.trapezoid(power[keep], time[keep]) / span)
 
 
+def worst_error(values):
+    """Largest distance of a converted value from its input, over (input, value) pairs."""
+    pairs = list(values)
+    if not pairs:
+        raise ValueError("no converted values")
+    return max(abs(value - applied) for applied, value in pairs)
+
+
 def swing(data, period):
     """Integrator outputs at the end of each hold phase, just before the strobe."""
     times = (np.arange(RESET_CLOCKS + 1, CLOCKS) + 0.45) * period
@@ -147,13 +159,13 @@ def main(argv=None):
     record = {}
     for mode in options.modes.split(","):
         period = 1.0 / MODES[mode]
-        errors, powers = [], []
+        converted, powers = [], []
         for sign in INPUTS:
             name = f"{mode}_{sign}"
             data = ngspice.read_wrdata(values["folder"] / f"{name}.data")
             codes = output_codes(data, values["vdd"], period)
             value = levels.windowed_value(codes)
-            errors.append(abs(value - INPUTS[sign]))
+            converted.append((INPUTS[sign], value))
             powers.append(average_power(data, values["vdd"], levels.SETTLING_CLOCKS * period))
             v1, v2 = swing(data, period)
             np.savetxt(values["folder"] / f"{name}.swing.csv", np.column_stack([v1, v2]), delimiter=",",
@@ -164,7 +176,7 @@ def main(argv=None):
             print(f"value_{name}_mv = {1e3 * value:.3f}")
             print(f"v1_peak_{name}_v = {record[name]['v1_peak_v']:.4f}")
             print(f"cpu_{name}_s = {record[name]['cpu_s']:.1f}")
-        print(f"error_{mode}_mv = {1e3 * max(errors):.3f}")
+        print(f"error_{mode}_mv = {1e3 * worst_error(converted):.3f}")
         print(f"power_{mode}_mw = {1e3 * float(np.mean(powers)):.4f}")
     (values["folder"] / "modulator.json").write_text(json.dumps(record, indent=1))
     return 0

@@ -1,0 +1,137 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Plan review findings and their state
+.. ---------------------------------------------------------------------------
+
+Agrelta design review
+=====================
+
+1. Findings
+-----------
+
+The plan was reviewed before any circuit was drawn, by reading the
+requirements and the plan and by hand calculation, with single-device
+operating points for the two device facts behind findings 1 and 2. A second
+reading of the plan added findings 11 to 13. Each finding below gives the
+failing case, its severity, the fix taken into the design and the run that
+covers it. The state column says what that run shows today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - State
+   * - 1
+     - A standard-threshold PMOS input pair at VCMI = VDD/3 needs its source
+       above VDD at ss, 1.62 V, -40 C (threshold about 1.1 V), and phase 2
+       lifts OTA1's input common mode by up to 0.1 V more.
+     - high
+     - pfet_01v8_lvt input pairs, VCMI = VDD/4, gain benches also at
+       VCMI + 0.1 V.
+     - ota1_gain, ota2_gain at slow_cold and VCMI + 0.1 V; conversion rows
+       at slow_cold.
+     - see section 2
+   * - 2
+     - Standard-threshold transmission gates passing 0.7 V to 1.0 V at
+       slow_cold are near 111 kOhm, so middle DAC codes, the summer reset,
+       Cs2 and the CMFB refresh do not settle.
+     - high
+     - Every signal switch is an lvt transmission gate sized from its own
+       node range at slow_cold.
+     - switches bench; conversion rows at slow_cold.
+     - see section 2
+   * - 3
+     - Comparator NMOS pairs at 0.81 V have too little overdrive at
+       slow_cold, so outer trip points follow input common mode rather than
+       the taps; the offset bench sees only the middle comparator.
+     - high
+     - nfet_01v8_lvt pairs; summer bottom plates reset P to N, U reset to
+       VCMO.
+     - quantizer bench: seven trip points at input common mode VDD/2 and
+       VDD/2 +- 0.1 V.
+     - see section 2
+   * - 4
+     - Comparator gates and wiring load the summer, which lowers its gain
+       by 9 % to 14 % and widens v1 past the +-0.4 V gain range.
+     - medium
+     - Summer units doubled to 500 / 1000 / 500 fF; threshold scale matched
+       to the simulated gain within 3 %.
+     - quantizer bench prints the gain; integrator histograms.
+     - see section 2
+   * - 5
+     - A ones counter on the select path is too slow at slow_cold and
+       passes through wrong codes, so an end tap can drive Cs1 after PH2D.
+     - medium
+     - SEL from a two-level thermometer-to-one-hot decode with bubble
+       suppression; the counter feeds DOUT only.
+     - exhaustive logic test of 128 patterns; clock_gen bench select margin.
+     - see section 2
+   * - 6
+     - A .dc gain sweep leaves the SC-CMFB control node without a DC path.
+     - medium
+     - Gain from a clocked transient; loop benches hold the CMFB node at its
+       settled level through a bench-only 1 GOhm path.
+     - ota1_gain, ota2_gain, ota1_loop, ota2_loop.
+     - see section 2
+   * - 7
+     - Whole-circuit transients in series and faults on long benches break
+       the CI time aim.
+     - medium
+     - Four concurrent whole-circuit runs; offset by bisection; faults on
+       short benches; CI budget reset from a timed run.
+     - CPU times recorded in the datasheet.
+     - see section 2
+   * - 8
+     - A configuration of kind models runs no DRC, LVS or extraction, so the
+       drawn integrator and its layout fault are never checked.
+     - high
+     - The drawn cells get a configuration of kind analog.
+     - analog configuration and its layout fault.
+     - not built; listed in signoff/pending
+   * - 9
+     - A reset switch across Ci ties the OTA inputs to VCMO, out of the
+       PMOS pair's range at slow_cold.
+     - medium
+     - Reset shorts the OTA outputs together and its inputs together.
+     - startup bench with a reset pulse.
+     - see section 2
+   * - 10
+     - One 893 Ohm res_high_po unit per ladder step has 0.27 % sigma, about
+       67 dB in the worst of 40 samples.
+     - medium
+     - Each ladder unit is a series-parallel array of separate instances.
+     - model ladder-mismatch SNDR rows.
+     - model not built; listed in signoff/pending
+   * - 11
+     - A finer threshold string across ladder nodes 11 to 17 is in parallel
+       with six ladder units and bends the DAC levels by 10 mV to 11 mV, a
+       -41 dB third harmonic at -3 dBFS.
+     - high
+     - No string is placed in parallel with the DAC ladder. Where the
+       thresholds need another scale, they come from a separate string
+       across the reference rails.
+     - quantizer bench; model SNDR rows with schematic DAC levels.
+     - see section 2
+   * - 12
+     - Phase margin read only at zero differential output misses the
+       cascodes' change at +-0.4 V, where the common-mode margin can fall
+       below 45 degrees.
+     - medium
+     - Loop benches bias the differential output at -0.4, 0 and +0.4 V with
+       the CMFB settled at each, and print the lowest margin.
+     - ota1_loop, ota2_loop.
+     - see section 2
+   * - 13
+     - With ota1 and sc_integrator1 drawn as separate cells, the routes
+       between them (virtual grounds included) are never drawn, checked or
+       extracted.
+     - high
+     - integrator1 is drawn as one cell that places and routes both leaves,
+       and DRC, LVS and extraction run on it.
+     - analog configuration of integrator1.
+     - not built; listed in signoff/pending

@@ -1,0 +1,64 @@
+// ---------------------------------------------------------------------------
+// tap_decoder.sv
+// Thermometer to DAC tap select and output code
+// ---------------------------------------------------------------------------
+
+module tap_decoder (
+    input  logic [7:1] T,
+    input  logic       CLK,
+    input  logic       RST_N,
+    output logic [7:0] SEL,
+    output logic [2:0] DOUT
+);
+
+    // -----------------------------------------------------------------------
+    // Tap select
+    // -----------------------------------------------------------------------
+    // SEL[k] marks the top of the highest pair of adjacent ones, with a
+    // constant one below T[1]. A lone one above a zero is taken as a bubble
+    // and ignored. Every pattern has exactly one highest pair, so exactly one
+    // select is asserted for all 128 inputs. The decode is kept flat (pair
+    // NANDs, then one wide AND per output) because SEL must settle between
+    // the strobe and PH2D.
+
+    logic [8:0] level;
+    logic [7:0] pair_clear;
+
+    assign level      = {1'b0, T, 1'b1};
+    assign pair_clear = ~(level[7:0] & level[8:1]);
+
+    for (genvar k = 0; k < 8; k++) begin : g_select
+        localparam logic [7:0] BELOW = 8'((1 << (k + 2)) - 1);
+
+        logic upper_clear;
+        assign upper_clear = &(pair_clear | BELOW);
+
+        if (k == 0) begin : g_bottom
+            assign SEL[k] = ~level[1] & upper_clear;
+        end else begin : g_tap
+            assign SEL[k] = level[k - 1] & level[k] & ~level[k + 1] & upper_clear;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Output code
+    // -----------------------------------------------------------------------
+    // The ones count is registered on the rising CLK edge. It feeds DOUT
+    // alone and never the select path.
+
+    logic [2:0] ones;
+
+    always_comb begin
+        ones = '0;
+        for (int j = 1; j < 8; j++)
+            ones += 3'(T[j]);
+    end
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            DOUT <= '0;
+        else
+            DOUT <= ones;
+    end
+
+endmodule
