@@ -193,7 +193,10 @@ let order_errors = 0
 if ph1d_fall lt ph1_fall
   let order_errors = order_errors + 1
 end
-if strobe_rise lt ph1d_fall
+if strobe_rise lt ph1_fall
+  let order_errors = order_errors + 1
+end
+if ph1d_fall lt strobe_rise
   let order_errors = order_errors + 1
 end
 if ph2d_fall lt ph2_fall
@@ -204,6 +207,7 @@ if ph1_rise lt strobe_fall
 end
 
 let strobe_to_ph2d = ph2d_rise - strobe_rise
+let strobe_to_ph1d = ph1d_fall - strobe_rise
 
 * ---------------------------------------------------------------------------
 * Supply current over two cycles
@@ -282,12 +286,14 @@ let gap_ns            = gap*1e9
 let gap_rise_ns       = gap_rise*1e9
 let gap_fall_ns       = gap_fall*1e9
 let strobe_to_ph2d_ns = strobe_to_ph2d*1e9
+let strobe_to_ph1d_ns = strobe_to_ph1d*1e9
 let decoder_delay_ns  = decoder_delay*1e9
 
 echo "gap_ns = $&gap_ns"
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "strobe_to_ph2d_ns = $&strobe_to_ph2d_ns"
+echo "strobe_to_ph1d_ns = $&strobe_to_ph1d_ns"
 echo "decoder_delay_ns = $&decoder_delay_ns"
 echo "select_margin = $&select_margin"
 echo "order_errors = $&order_errors"

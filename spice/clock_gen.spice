@@ -22,8 +22,13 @@ Xclock_late    clock_n        VSS VSS VDD VDD clock_n_late   sky130_fd_sc_hd__bu
 Xgate1         clock          enable1 VSS VSS VDD VDD phase1_n sky130_fd_sc_hd__nand2_2
 Xinv1          phase1_n       VSS VSS VDD VDD phase1         sky130_fd_sc_hd__inv_2
 
-* PH1D falls one delay cell after PH1 and rises with it
-Xhold1         phase1         VSS VSS VDD VDD phase1_hold    sky130_fd_sc_hd__dlygate4sd1_1
+* PH1D falls four delay cells after PH1 and rises with it. The comparators
+* decide inside that window, while the summer plates are still driven, because
+* their kickback on a floating U pulled its common mode down by 0.3 V.
+Xhold1_a       phase1         VSS VSS VDD VDD hold1_a        sky130_fd_sc_hd__dlygate4sd3_1
+Xhold1_b       hold1_a        VSS VSS VDD VDD hold1_b        sky130_fd_sc_hd__dlygate4sd3_1
+Xhold1_c       hold1_b        VSS VSS VDD VDD hold1_c        sky130_fd_sc_hd__dlygate4sd3_1
+Xhold1_d       hold1_c        VSS VSS VDD VDD phase1_hold    sky130_fd_sc_hd__dlygate4sd3_1
 Xmerge1        phase1         phase1_hold VSS VSS VDD VDD phase1d sky130_fd_sc_hd__or2_2
 
 * ---------------------------------------------------------------------------
@@ -62,8 +67,9 @@ Xgap2_end      gap2_d         phase2d VSS VSS VDD VDD enable1 sky130_fd_sc_hd__n
 * Strobe
 * ---------------------------------------------------------------------------
 
-Xstrobe_wait   phase1d        VSS VSS VDD VDD phase1d_late   sky130_fd_sc_hd__buf_1
-Xstrobe_gate   clock          phase1d_late VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__or2_2
+* One delay cell after PH1, so the top plates have opened before the kickback
+Xstrobe_wait   phase1         VSS VSS VDD VDD phase1_late    sky130_fd_sc_hd__dlygate4sd3_1
+Xstrobe_gate   clock          phase1_late VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__or2_2
 Xstrobe_drv    strobe_n       VSS VSS VDD VDD STROBE         sky130_fd_sc_hd__inv_4
 
 * ---------------------------------------------------------------------------

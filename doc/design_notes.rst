@@ -1,0 +1,81 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met, their causes and fixes
+.. ---------------------------------------------------------------------------
+
+Agrelta design notes
+====================
+
+Each note below records a design failure met while the blocks were built,
+with its cause and its fix, and names the run that showed it. Every run named
+here is a schematic run at tt unless the note says otherwise.
+
+1. Summer common mode without a reset
+-------------------------------------
+
+The first summer reset U to VCMO on PH2 and shorted every bottom plate P to
+N, with no plate tied to a fixed level. A bottom plate that floats while its
+top plate is reset follows the top plate, so the common mode of U was never
+restored and integrated every common-mode charge that reached it. In the
+first whole-circuit run it walked from 0.5 V to 1.25 V in 14 clocks, while the
+comparators' reference pairs stayed near 0.9 V. The signal pairs then had more
+overdrive than the reference pairs and the flash read U about 1.4 times too
+large. The v1 and v2 plates are now reset to VCMO, where the CMFB holds the
+OTA outputs, and only the input plates are shorted P to N. The common mode of
+U then has a loop gain of 1/4 a clock and settled to 0.93 V to 0.94 V, and the
+input common mode still never reaches U.
+
+2. Comparator kickback on a floating summing node
+-------------------------------------------------
+
+The plan strobes the comparators after PH1D has opened the summer's bottom
+plates. U is then held only by its own parasitic capacitance, about 85 fF a
+side, and the gates of seven comparators pulled its common mode down by
+0.3 V when the tails turned on. STROBE now rises one delay cell after PH1
+falls, once the top plates of Cs1 and Cs2 have sampled, and PH1D falls four
+delay cells after PH1. The comparators decide while the summer plates are
+still driven, in a window of 1.3 ns at tt (clock_gen bench,
+strobe_to_ph1d_ns). The summing node reset moved from PH2 to PH2D, because
+PH2 had reset U 1.4 ns after the strobe. STROBE stays high through phase 2,
+so the comparators precharge in phase 1.
+
+3. Comparator decisions lost to the time step
+---------------------------------------------
+
+With the print step of 3.125 ns as the only cap on the time step, ngspice
+stepped over the strobe, and 10 of 62 comparator decisions of a 16-clock
+fast-mode run were wrong by up to 73 mV. The same run with a 0.1 ns cap made
+none wrong, at ten times the CPU time. The whole-circuit deck now adds two
+pulse sources, connected to nothing in the circuit, whose edges put
+time-step breakpoints 0.5 ns and 2 ns after each falling CLK edge. That left
+1 of 47 decisions wrong, by 18 mV, at no extra CPU time. A wrong decision
+inside the loop is shaped like quantization error, so it widens the
+integrator swing but does not bias the converted value.
+
+4. Comparator hysteresis from the SR latch
+------------------------------------------
+
+The first comparator drove the NAND SR latch straight from the StrongARM
+outputs. A NAND input loads its node by an amount that depends on the state
+of the other input, which fed the last decision back into the next one as
+about 5 mV of hysteresis in the comparator bench. A kit buffer
+(sky130_fd_sc_hd__buf_1) now isolates each StrongARM output from the latch.
+
+5. CMFB hold level in the loop benches
+--------------------------------------
+
+The loop benches first held the CMFB control node CMC at a fixed level
+through the 1 GOhm path. A few millivolts of error in CMC moved the output
+common mode by hundreds of millivolts, and at fast_hot about 64 pA of
+junction leakage dropped 64 mV across the 1 GOhm. The 1 GOhm is now driven
+from a bench source that keeps the output common mode minus CMC equal to
+VCMO minus VBN, the balance that the refresh capacitors settle to. In the
+clocked gain bench the transient sits about 5 mV from that balance, and the
+source moved the tt margins by less than 0.2 degrees.
+
+6. Low-power time step in the gain benches
+------------------------------------------
+
+With the default step limit, the low-power gain bench stopped with
+"timestep too small" at a PH2 edge. A 2 ns step cap fixed it, and its result
+agreed with a 0.5 ns cap within 0.01 dB.
