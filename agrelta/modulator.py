@@ -144,9 +144,9 @@ def worst_error(values):
     return max(abs(value - applied) for applied, value in pairs)
 
 
-def swing(data, period):
+def swing(data, period, first=RESET_CLOCKS + 1):
     """Integrator outputs at the end of each hold phase, just before the strobe."""
-    times = (np.arange(RESET_CLOCKS + 1, CLOCKS) + 0.45) * period
+    times = (np.arange(first, CLOCKS) + 0.45) * period
     v1 = sample(data, times, "v(xdut.v1p)") - sample(data, times, "v(xdut.v1n)")
     v2 = sample(data, times, "v(xdut.v2p)") - sample(data, times, "v(xdut.v2n)")
     return v1, v2
@@ -176,14 +176,18 @@ def main(argv=None):
             value = levels.windowed_value(codes)
             converted.append((INPUTS[sign], value))
             powers.append(average_power(data, values["vdd"], levels.SETTLING_CLOCKS * period))
-            v1, v2 = swing(data, period)
+            v1, v2 = swing(data, period, first=levels.SETTLING_CLOCKS)
+            start_v1, _ = swing(data, period)
             np.savetxt(values["folder"] / f"{name}.swing.csv", np.column_stack([v1, v2]), delimiter=",",
                        header="v1_v,v2_v", comments="")
             record[name] = {"value_v": value, "codes": codes.tolist(), "power_w": powers[-1],
                             "cpu_s": cpu[processes[(mode, sign)].pid],
-                            "v1_peak_v": float(np.max(np.abs(v1))), "v2_peak_v": float(np.max(np.abs(v2)))}
+                            "v1_peak_v": float(np.max(np.abs(v1))), "v2_peak_v": float(np.max(np.abs(v2))),
+                            "v1_peak_from_reset_v": float(np.max(np.abs(start_v1)))}
             print(f"value_{name}_mv = {1e3 * value:.3f}")
             print(f"v1_peak_{name}_v = {record[name]['v1_peak_v']:.4f}")
+            print(f"v2_peak_{name}_v = {record[name]['v2_peak_v']:.4f}")
+            print(f"v1_peak_from_reset_{name}_v = {record[name]['v1_peak_from_reset_v']:.4f}")
             print(f"cpu_{name}_s = {record[name]['cpu_s']:.1f}")
         print(f"error_{mode}_mv = {1e3 * worst_error(converted):.3f}")
         print(f"power_{mode}_mw = {1e3 * float(np.mean(powers)):.4f}")

@@ -32,6 +32,12 @@ RLP  lp 0 1k
 VRS  rst_source 0 PWL(0 0 {ramp} {vdd} {pulse_start} {vdd} {pulse_start + 1n} 0 {pulse_end} 0 {pulse_end + 1n} {vdd})
 RRS  rst_source rst_n 1k
 
+* Time-step breakpoints through the comparator decision, not connected
+VBK1 bk1 0 PULSE(0 1 {ramp + period / 2 + 0.5n} 0.25n 0.25n 0.5n {period})
+RBK1 bk1 0 1meg
+VBK2 bk2 0 PULSE(0 1 {ramp + period / 2 + 2n} 0.5n 0.5n 1n {period})
+RBK2 bk2 0 1meg
+
 XDUT inp inn vrefp vrefn ibias clk lp rst_n dout0 dout1 dout2 vdd 0 agrelta
 CD0  dout0 0 10f
 CD1  dout1 0 10f
@@ -42,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 1n 26u uic
+tran 3.125n 26u uic
 wrdata startup.data v(vdd) v(dout0) v(dout1) v(dout2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 .end
