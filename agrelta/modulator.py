@@ -27,7 +27,9 @@ BIAS_CURRENT = 10e-6
 # ngspice stepped over the strobe and got 10 of 62 comparator decisions of a
 # 16-clock run wrong, by up to 73 mV, where a 0.1 ns cap got none wrong at ten
 # times the CPU time. Breakpoints 0.5 ns and 2 ns after the falling CLK edge
-# left 1 of 47 wrong, by 18 mV, at no extra cost.
+# left 1 of 47 wrong, by 18 mV, at no extra cost. At fast_hot the DOUT0 and
+# DOUT1 registers also missed a 1 at the rising edge until the same
+# breakpoints were put after that edge.
 STEPS_PER_CLOCK = 100
 
 DECK = """\
@@ -59,11 +61,16 @@ RLP  lp_source lp 1k
 VRS  rst_source 0 PWL(0 0 {reset_end} 0 {reset_rise} {vdd})
 RRS  rst_source rst_n 1k
 
-* Time-step breakpoints through the comparator decision, not connected
+* Time-step breakpoints through the comparator decision and the DOUT
+* registers, not connected
 VBK1 bk1 0 PULSE(0 1 {early} 0.25n 0.25n 0.5n {period})
 RBK1 bk1 0 1meg
 VBK2 bk2 0 PULSE(0 1 {late} 0.5n 0.5n 1n {period})
 RBK2 bk2 0 1meg
+VBK3 bk3 0 PULSE(0 1 0.3n 0.25n 0.25n 0.5n {period})
+RBK3 bk3 0 1meg
+VBK4 bk4 0 PULSE(0 1 1.6n 0.5n 0.5n 1n {period})
+RBK4 bk4 0 1meg
 
 XDUT inp inn vrefp vrefn ibias clk lp rst_n dout0 dout1 dout2 vdd 0 agrelta
 CD0  dout0 0 10f

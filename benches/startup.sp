@@ -32,11 +32,16 @@ RLP  lp 0 1k
 VRS  rst_source 0 PWL(0 0 {ramp} {vdd} {pulse_start} {vdd} {pulse_start + 1n} 0 {pulse_end} 0 {pulse_end + 1n} {vdd})
 RRS  rst_source rst_n 1k
 
-* Time-step breakpoints through the comparator decision, not connected
+* Time-step breakpoints through the comparator decision and the DOUT
+* registers, not connected
 VBK1 bk1 0 PULSE(0 1 {ramp + period / 2 + 0.5n} 0.25n 0.25n 0.5n {period})
 RBK1 bk1 0 1meg
 VBK2 bk2 0 PULSE(0 1 {ramp + period / 2 + 2n} 0.5n 0.5n 1n {period})
 RBK2 bk2 0 1meg
+VBK3 bk3 0 PULSE(0 1 {ramp + 0.3n} 0.25n 0.25n 0.5n {period})
+RBK3 bk3 0 1meg
+VBK4 bk4 0 PULSE(0 1 {ramp + 1.6n} 0.5n 0.5n 1n {period})
+RBK4 bk4 0 1meg
 
 XDUT inp inn vrefp vrefn ibias clk lp rst_n dout0 dout1 dout2 vdd 0 agrelta
 CD0  dout0 0 10f

@@ -79,3 +79,18 @@ source moved the tt margins by less than 0.2 degrees.
 With the default step limit, the low-power gain bench stopped with
 "timestep too small" at a PH2 edge. A 2 ns step cap fixed it, and its result
 agreed with a 0.5 ns cap within 0.01 dB.
+
+7. DOUT registers lost to the time step at fast_hot
+---------------------------------------------------
+
+In the sign-off run of commit 6d75312 the fast-mode conversion at fast_hot
+was 446 mV off, although the DAC followed codes 5 and 6 at +0.5 V as it
+should. The DOUT0 and DOUT1 registers of tap_decoder held 0 with a 1 at their
+D inputs at every rising CLK edge, so DOUT read 4. A 16-clock rerun with a
+0.5 ns step cap captured every code, so the failure was numerical, as in
+note 3. Two more bench-only pulse sources now put breakpoints 0.3 ns and
+1.6 ns after each rising CLK edge, and a 16-clock fast_hot run with them
+read DOUT equal to the register inputs in all 12 clocks checked.
+The whole-circuit run at fast_hot (``signoff sim signoff/agrelta.toml
+modulator --corner fast_hot``) then gave errors of 0.343 mV in fast mode and
+0.412 mV in low-power mode.

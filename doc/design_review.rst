@@ -14,7 +14,9 @@ requirements and the plan and by hand calculation, with single-device
 operating points for the two device facts behind findings 1 and 2. A second
 reading of the plan added findings 11 to 13. Each finding below gives the
 failing case, its severity, the fix taken into the design and the run that
-covers it. The state column says what that run shows today.
+covers it. The state column says what that run showed, in design runs of
+``signoff sim`` at one corner at a time or in the sign-off run named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,9 @@ covers it. The state column says what that run shows today.
        VCMI + 0.1 V.
      - ota1_gain, ota2_gain at slow_cold and VCMI + 0.1 V; conversion rows
        at slow_cold.
-     - see section 2
+     - ota1_gain and ota2_gain met at tt, slow_cold and fast_hot in design
+       runs (lowest 62.1 dB, ota2 low power, fast_hot); conversion at
+       slow_cold is in signoff/pending
    * - 2
      - Standard-threshold transmission gates passing 0.7 V to 1.0 V at
        slow_cold are near 111 kOhm, so middle DAC codes, the summer reset,
@@ -44,7 +48,8 @@ covers it. The state column says what that run shows today.
      - Every signal switch is an lvt transmission gate sized from its own
        node range at slow_cold.
      - switches bench; conversion rows at slow_cold.
-     - see section 2
+     - switches bench at slow_cold: every switch within its limit, DAC gate
+       979 Ohm against 1 kOhm
    * - 3
      - Comparator NMOS pairs at 0.81 V have too little overdrive at
        slow_cold, so outer trip points follow input common mode rather than
@@ -54,7 +59,8 @@ covers it. The state column says what that run shows today.
        VCMO.
      - quantizer bench: seven trip points at input common mode VDD/2 and
        VDD/2 +- 0.1 V.
-     - see section 2
+     - comparator_offset met in 40 samples at slow_cold, worst 20.8 mV;
+       the quantizer bench is being rebuilt on the current flash timing
    * - 4
      - Comparator gates and wiring load the summer, which lowers its gain
        by 9 % to 14 % and widens v1 past the +-0.4 V gain range.
@@ -62,7 +68,9 @@ covers it. The state column says what that run shows today.
      - Summer units doubled to 500 / 1000 / 500 fF; threshold scale matched
        to the simulated gain within 3 %.
      - quantizer bench prints the gain; integrator histograms.
-     - see section 2
+     - quantizer bench gave a summer gain of 0.2464 (1.45 % low) before the
+       summer's last change; the whole-circuit histograms keep v1 within
+       0.27 V
    * - 5
      - A ones counter on the select path is too slow at slow_cold and
        passes through wrong codes, so an end tap can drive Cs1 after PH2D.
@@ -70,14 +78,16 @@ covers it. The state column says what that run shows today.
      - SEL from a two-level thermometer-to-one-hot decode with bubble
        suppression; the counter feeds DOUT only.
      - exhaustive logic test of 128 patterns; clock_gen bench select margin.
-     - see section 2
+     - exhaustive decoder test passes in Icarus on the RTL and the gate
+       netlist; clock_gen bench select margin 0.51 at tt
    * - 6
      - A .dc gain sweep leaves the SC-CMFB control node without a DC path.
      - medium
      - Gain from a clocked transient; loop benches hold the CMFB node at its
        settled level through a bench-only 1 GOhm path.
      - ota1_gain, ota2_gain, ota1_loop, ota2_loop.
-     - see section 2
+     - all four benches run; every gain and margin row met at the three
+       corners in design runs
    * - 7
      - Whole-circuit transients in series and faults on long benches break
        the CI time aim.
@@ -85,7 +95,7 @@ covers it. The state column says what that run shows today.
      - Four concurrent whole-circuit runs; offset by bisection; faults on
        short benches; CI budget reset from a timed run.
      - CPU times recorded in the datasheet.
-     - see section 2
+     - recorded in doc/cpu_time.rst
    * - 8
      - A configuration of kind models runs no DRC, LVS or extraction, so the
        drawn integrator and its layout fault are never checked.
@@ -99,7 +109,7 @@ covers it. The state column says what that run shows today.
      - medium
      - Reset shorts the OTA outputs together and its inputs together.
      - startup bench with a reset pulse.
-     - see section 2
+     - startup bench: 10 clocks at tt, reset pulse included
    * - 10
      - One 893 Ohm res_high_po unit per ladder step has 0.27 % sigma, about
        67 dB in the worst of 40 samples.
@@ -116,7 +126,8 @@ covers it. The state column says what that run shows today.
        thresholds need another scale, they come from a separate string
        across the reference rails.
      - quantizer bench; model SNDR rows with schematic DAC levels.
-     - see section 2
+     - handled by design: no resistor string other than the ladder touches
+       the taps, read in spice/ladder.spice and spice/quantizer.spice
    * - 12
      - Phase margin read only at zero differential output misses the
        cascodes' change at +-0.4 V, where the common-mode margin can fall
@@ -125,7 +136,9 @@ covers it. The state column says what that run shows today.
      - Loop benches bias the differential output at -0.4, 0 and +0.4 V with
        the CMFB settled at each, and print the lowest margin.
      - ota1_loop, ota2_loop.
-     - see section 2
+     - ota1_loop and ota2_loop print the lowest margin over -0.4, 0 and
+       +0.4 V; lowest common-mode margin 65.7 degrees (ota2, low power,
+       slow_cold)
    * - 13
      - With ota1 and sc_integrator1 drawn as separate cells, the routes
        between them (virtual grounds included) are never drawn, checked or

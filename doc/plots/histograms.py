@@ -37,8 +37,9 @@ def main(folder, output):
             axis.set_title(f"{name}, {MODES[mode]}", fontsize=9)
             axis.set_ylabel("clocks")
     for axis in axes[1]:
-        axis.set_xlabel("differential output (V); shaded: outside the +-0.4 V gain range")
-    figure.suptitle("Integrator outputs, schematic, tt, inputs +0.5 V and -0.5 V, 128 clocks each after 32", fontsize=10)
+        axis.set_xlabel("differential output (V)")
+    figure.suptitle("Integrator outputs, schematic, tt, inputs +0.5 V and -0.5 V, 128 clocks each after 32\n"
+                    "shaded: outside the +-0.4 V range of the OTA gain rows", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

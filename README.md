@@ -1,0 +1,151 @@
+# Agrelta
+
+Agrelta is a second-order, input-feedforward, 3-bit switched-capacitor
+delta-sigma modulator on the SKY130 1.8 V devices, for bridge and shunt
+sensor signals. It converts a ±1.0 V differential input at an oversampling
+ratio of 64, in a fast mode (25 kHz band, 3.2 MHz clock) or a low-power mode
+(6.25 kHz band, 0.8 MHz clock, OTA bias cut by four) chosen by the static pin
+LP. The clock, reference rails 1.0 V apart and a 10 uA master bias come from
+outside.
+
+Two delaying integrators with unity coefficients feed a passive summer that
+adds the input, the first and the second integrator outputs in the ratio
+1 : 2 : 1. A flash of seven StrongARM comparators quantises the sum, and a
+28-unit res_high_po string returns the decision to the first integrator.
+Because the input reaches the quantizer directly, the integrators carry only
+shaped quantization error, and the OTAs need only a ±0.4 V differential
+swing. doc/integrator_histograms.png shows the integrator outputs of the
+typical whole-circuit run.
+
+## 1 Block diagram
+
+```
+                                                            x (1)
+ INP, INN ──┬──────────────────────────────────────────────┐
+            │                                              ▼
+            │   ┌─────────────┐  v1   ┌─────────────┐ v2  ┌────────┐  U   ┌────────────┐
+            └──►│ integrator1 ├──┬───►│ integrator2 ├────►│ summer ├─────►│ comparator │
+                └──────▲──────┘  │    └─────────────┘ (1) │ 1:2:1  │      │ x 7        │
+                       │         └───────────────────────►│        │      └─────┬──────┘
+                       │                             (2)  └────────┘            │ T1..T7
+                       │ DACP, DACN                                       ┌─────▼───────┐
+                ┌──────┴───────┐  taps 0..28 ┌────────┐  taps 11..17      │ tap_decoder ├──► DOUT[2:0]
+                │ dac_switches │◄────────────┤ ladder ├──► comparators    └─────┬───────┘
+                └──────▲───────┘             └────────┘                         │
+                       └───────────────────── SEL0..SEL7 ───────────────────────┘
+
+ clock_gen   CLK to PH1, PH1D, PH2, PH2D, their complements and STROBE
+ bias        IBIAS and LP to the OTA bias lines
+ refgen      VCMO = VDD/2 and VCMI = VDD/4
+```
+
+## 2 Results
+
+The table below is signoff's spec/table.md, with the row names added, from
+the run `signoff run signoff/agrelta.toml` on commit 6d75312 of 2026-12-23.
+Every figure comes from the schematic, that is, from transistor-level
+netlists of the cells in spice/ with junction areas and estimated wire loads.
+No figure comes yet from the model or from an extracted layout. Every row
+that is not met or not measured stands in signoff/pending. Section 2.1
+gives the later run for conversion at fast_hot.
+
+| Row | Description | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
+| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
+| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 446.15 | mV | fast_hot | 0.343 | 446.15 | missed on the schematic |
+| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 118.47 | mV | fast_hot | 0.275 | 118.47 | missed on the schematic |
+| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 | 10 | clocks | tt | 8 | 10 | met on the schematic |
+| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.1656 | mW | tt | 0.1656 | 0.1656 | met on the schematic |
+| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0828 | mW | tt | 0.0828 | 0.0828 | met on the schematic |
+| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.1656 | mW | tt | 0.1656 | 0.1656 | met on the schematic (stretch) |
+| ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 64.103 | dB | fast_hot | 64.103 | 66.259 | met on the schematic |
+| ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 62.191 | dB | fast_hot | 62.191 | 63.556 | met on the schematic |
+| ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 62.083 | dB | fast_hot | 62.083 | 65.493 | met on the schematic |
+| ota2_gain_low_power | second OTA with its CMFB, low-power bias (schematic) | at least 50 | 61.882 | dB | fast_hot | 61.882 | 63.978 | met on the schematic |
+| ota1_pm_differential_fast | first integrator, differential loop, fast-mode bias (extracted once drawn) | at least 60 | 88.152 | deg | fast_hot | 88.152 | 96.958 | met on the schematic |
+| ota1_pm_differential_low_power | first integrator, differential loop, low-power bias (extracted once drawn) | at least 60 | 87.135 | deg | fast_hot | 87.135 | 90.151 | met on the schematic |
+| ota1_pm_common_mode_fast | first integrator, common-mode loop through the CMFB, fast-mode bias (extracted once drawn) | at least 45 | 90.921 | deg | fast_hot | 90.921 | 94.171 | met on the schematic |
+| ota1_pm_common_mode_low_power | first integrator, common-mode loop through the CMFB, low-power bias (extracted once drawn) | at least 45 | 88.682 | deg | fast_hot | 88.682 | 94.17 | met on the schematic |
+| ota2_pm_differential_fast | second integrator, differential loop, fast-mode bias (schematic) | at least 60 | 86.323 | deg | fast_hot | 86.323 | 90.921 | met on the schematic |
+| ota2_pm_differential_low_power | second integrator, differential loop, low-power bias (schematic) | at least 60 | 86.172 | deg | fast_hot | 86.172 | 87.854 | met on the schematic |
+| ota2_pm_common_mode_fast | second integrator, common-mode loop through the CMFB, fast-mode bias (schematic) | at least 45 | 66.323 | deg | slow_cold | 66.323 | 68.564 | met on the schematic |
+| ota2_pm_common_mode_low_power | second integrator, common-mode loop through the CMFB, low-power bias (schematic) | at least 45 | 65.725 | deg | slow_cold | 65.725 | 68.067 | met on the schematic |
+| ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 64.805 | dB | slow_cold sample 12 | 64.805 | 66.332 | met on the schematic |
+| ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 62.364 | dB | slow_cold sample 20 | 62.364 | 64.004 | met on the schematic |
+| comparator_offset | one StrongARM comparator, untrimmed, magnitude, every sample (schematic) | at most 40 | 20.801 | mV | slow_cold sample 34 | 0.29297 | 20.801 | met on the schematic |
+| sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 |  | dB |  |  |  | not measured |
+| sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 |  | dB |  |  |  | not measured |
+| sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 |  | dB |  |  |  | not measured (stretch) |
+| sndr_low_power_ladder_mismatch | model, 6.25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 |  | dB |  |  |  | not measured (stretch) |
+| model_agreement_fast | model against transistors, windowed output at +-0.5 V DC, fast mode | at most 5 |  | mV |  |  |  | not measured |
+| model_agreement_low_power | model against transistors, windowed output at +-0.5 V DC, low-power mode | at most 5 |  | mV |  |  |  | not measured |
+| logic_bench | self-checking bench of the RTL around the quantizer model | at most 0 |  | checks |  |  |  | not measured |
+| logic_reset | output bits unknown after reset in Icarus | at most 0 |  | bits |  |  |  | not measured |
+| flow_violations | routing, DRC and antenna violations of the stock flow's result | at most 0 |  | markers |  |  |  | not measured |
+| flow_setup_slack_slow | worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_slack_slow | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+### 2.1 Conversion at fast_hot
+
+The run above missed conversion_fast and conversion_low_power at fast_hot
+(446 mV and 118 mV). The DAC followed the right codes, but the DOUT0 and
+DOUT1 registers missed a 1 at the rising CLK edge in the simulation, because
+ngspice stepped over the edge (doc/design_notes.rst, note 7). With
+time-step breakpoints after that edge, `signoff sim signoff/agrelta.toml
+modulator --corner fast_hot` on the current tree gave 0.343 mV in fast mode
+and 0.412 mV in low-power mode, at 0.2263 mW and 0.1274 mW.
+
+## 3 Pins
+
+The top cell `agrelta` (spice/agrelta.spice) has the pins below.
+
+| Pin          | Direction   | Description |
+|--------------|-------------|-------------|
+| VDD, VSS     | supply      | 1.62 V to 1.98 V |
+| INP, INN     | analog in   | ±1.0 V differential full scale, common mode VDD/2 ± 0.1 V, source 1 kOhm per side or less |
+| VREFP, VREFN | analog in   | DAC reference rails, VREFP − VREFN = 1.0 V, centred on VDD/2 |
+| IBIAS        | analog in   | 10 uA master bias current into the pin |
+| CLK          | digital in  | 3.2 MHz or 0.8 MHz, 50 % duty, phase 1 while high |
+| LP           | digital in  | static, high selects low-power mode |
+| RST_N        | digital in  | low clears DOUT and shorts each OTA's outputs together and its inputs together |
+| DOUT0..DOUT2 | digital out | binary code k = 0 to 7, updated on each rising CLK edge |
+
+Code k stands for the differential input (2k − 7)/7 of the reference span.
+
+## 4 Set-up and use
+
+The project needs the sign-off command `signoff`, ngspice 45, Yosys with
+read_slang, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every item that failed stands in signoff/pending, which lists
+every row, cell and fault not met or not built yet.
+
+On a fresh machine, two commands do the whole set-up.
+
+| Command     | Does |
+|-------------|------|
+| `make run`  | builds the Python environment and the decoder netlist, runs the whole modulator at typical in both modes at +0.5 V and −0.5 V, and prints the converted values (value_*_mv), the errors and the power of each mode |
+| `make test` | builds the same and runs the unit and logic tests |
+
+`.ci/run` installs what it uses, rebuilds the decoder netlist and compares it
+with the committed one, runs `make test`, prints signoff/pending and runs
+`signoff run signoff/agrelta.toml`. `make histograms` redraws
+doc/integrator_histograms.png from the last `make run`. doc/cpu_time.rst
+records the CPU time of the whole-circuit run and of CI.
+
+## 5 Contents
+
+The repository is laid out as below.
+
+| Path         | Contents |
+|--------------|----------|
+| spice/       | one cell a file, the leaves and the parents integrator1, integrator2, quantizer and agrelta |
+| rtl/         | tap_decoder.sv, from which `make netlist` writes spice/tap_decoder.spice with Yosys on kit cells |
+| benches/     | ngspice decks of the block benches and the start-up bench |
+| agrelta/     | whole-circuit and start-up measurements, product code with unit tests |
+| signoff/     | sign-off configuration, the project's copy of the locked limits, and the pending list |
+| doc/         | design review, design notes, CPU times and the integrator histograms with their script |
+| tests/       | unit tests of the measurements and the exhaustive decoder test |
