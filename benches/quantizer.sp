@@ -17,8 +17,8 @@
 .csparam warm   = {warm}
 .csparam v1step = {v1step}
 
-* Device bypass skips idle logic. It left every decision and trip point of
-* a run with trtol = 1 unchanged and halves the run time.
+* Device bypass skips idle logic and halves the run time. A run with
+* trtol = 1 and no bypass put every trip point within 3.5 mV of this one.
 .options bypass=1
 
 * ===========================================================================
@@ -114,7 +114,7 @@ let edge = delay + period / 2
 * no decision depends on the state left by the operating point. Clock 0 at
 * X = warm is not a test.
 
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xq.up) v(xq.un)
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xq.up) v(xq.un) v(strobe)
 +    v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17)
 let clock = 0
 let pause = edge + 100n
@@ -128,6 +128,15 @@ let trip       = vector(22) * 0
 let utrip      = vector(22) * 0
 let gain       = vector(4) * 0
 let offset     = 0
+
+* Strobe inside the breakpoint window
+let strobe_at = -1
+meas tran strobe_at when v(strobe)=$&half rise=1
+let strobe_delay = strobe_at - edge
+if strobe_delay < 0.5n or strobe_delay > 3n
+  echo "error: strobe outside the breakpoint window"
+  quit 1
+end
 
 * Threshold of comparator j across U from its ladder taps
 meas tran tap1 find v(n11) at=$&pause
@@ -274,7 +283,9 @@ foreach block 1 2 3
       end
     end
 
-* Tests start half a resolution below the guess
+* Tests start half a resolution below the guess, so a trip point that lies
+* within half a resolution of its guess prints as the guess itself, and a
+* lower trip point as the exact mirror of its partner.
     let x       = (guess - offset) / slope - resolution / 2
     let low     = 0
     let high    = 0
@@ -391,6 +402,7 @@ foreach value $&gain_mid $&gain_low $&gain_high
 end
 let gain_error_pct = gain_error * 100
 let offset_mv      = offset * 1000
+let strobe_ns      = strobe_delay * 1e9
 
 echo "summer_gain = $&gain_mid"
 echo "summer_gain_cm_low = $&gain_low"
@@ -399,6 +411,7 @@ echo "summer_gain_v1 = $&gain_v1"
 echo "summer_gain_error_max_pct = $&gain_error_pct"
 echo "summer_offset_mv = $&offset_mv"
 echo "trip_error_mv = $&worst"
+echo "strobe_delay_ns = $&strobe_ns"
 echo "clocks = $&clock"
 .endc
 .end

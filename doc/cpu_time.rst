@@ -62,5 +62,7 @@ each corner, the OTA gain and loop benches at each corner, and 40 mismatch
 samples of ota1_gain and of the comparator at slow_cold. The steps of
 ``.ci/run`` before it (Python environment, decoder netlist, ``make test``)
 took 20 s. The whole CI is thus about 56 minutes on 8 cores, against the
-30-minute aim of the plan. The twelve whole-circuit runs set its critical
+30-minute aim of the plan. A clean-clone ``.ci/run`` of commit 60dd224 took
+55 min 41 s of wall time and 422 CPU minutes, and failed only because the
+start-up bench ran past its 30-minute time-out (design notes, note 9). The twelve whole-circuit runs set its critical
 path, so the CI budget is reset to about 400 core-minutes.

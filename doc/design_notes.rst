@@ -94,3 +94,29 @@ read DOUT equal to the register inputs in all 12 clocks checked.
 The whole-circuit run at fast_hot (``signoff sim signoff/agrelta.toml
 modulator --corner fast_hot``) then gave errors of 0.343 mV in fast mode and
 0.412 mV in low-power mode.
+
+8. Flash threshold scale widened by kickback (open)
+---------------------------------------------------
+
+The quantizer bench on the clock_gen phases (``signoff sim
+signoff/agrelta.toml quantizer``) put the trip points at 1.22 times the
+nominal tap differences at tt and 1.35 to 1.47 times at slow_cold, against
+the 3 % that the swing budget allows, while the summer gain was within 1.9 %
+of 1/4. A rerun with a finer time step agreed within 3.4 mV, so the effect is
+in the circuit. At the strobe the kickback of the seven comparators lowers
+U's differential by about 16 % at X = 0.95 V while the tap differences drop
+by about 5 %, and the two recover differently. The converted value does not
+depend on the threshold scale, but the integrator swing does: v2 reached
+0.43 V to 0.47 V at slow_cold in the sign-off run of commit 6d75312. The
+comparator bench sees only one comparator with ideal input capacitance and
+cannot show this. The fix is not made yet. Candidates are smaller input pairs
+or a kickback-matched reference path, held to the comparator_offset row.
+
+9. Start-up bench time-out in the full sign-off run
+---------------------------------------------------
+
+The start-up bench ran to a pass at every corner in the sign-off run of
+commit 6d75312, but in the run of commit 60dd224, with two more breakpoint
+sources, its three runs had not finished after the default 30 minutes while
+they shared the 8 cores with the twelve whole-circuit runs. The bench now
+has a 60-minute time-out, as the modulator bench has.

@@ -60,7 +60,9 @@ README.
      - quantizer bench: seven trip points at input common mode VDD/2 and
        VDD/2 +- 0.1 V.
      - comparator_offset met in 40 samples at slow_cold, worst 20.8 mV;
-       the quantizer bench is being rebuilt on the current flash timing
+       quantizer bench trip points move by up to 18 mV with the input
+       common mode at tt and 72 mV at slow_cold, so this finding is still
+       open (design note 8)
    * - 4
      - Comparator gates and wiring load the summer, which lowers its gain
        by 9 % to 14 % and widens v1 past the +-0.4 V gain range.
@@ -68,9 +70,10 @@ README.
      - Summer units doubled to 500 / 1000 / 500 fF; threshold scale matched
        to the simulated gain within 3 %.
      - quantizer bench prints the gain; integrator histograms.
-     - quantizer bench gave a summer gain of 0.2464 (1.45 % low) before the
-       summer's last change; the whole-circuit histograms keep v1 within
-       0.27 V
+     - summer gain within 1.9 % of 1/4 at tt and slow_cold, but the trip
+       points sit 1.22 times nominal at tt and up to 1.47 times at
+       slow_cold (design note 8), so this finding is still open; v2 reached
+       0.47 V at slow_cold
    * - 5
      - A ones counter on the select path is too slow at slow_cold and
        passes through wrong codes, so an end tap can drive Cs1 after PH2D.

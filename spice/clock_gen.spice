@@ -22,9 +22,9 @@ Xclock_late    clock_n        VSS VSS VDD VDD clock_n_late   sky130_fd_sc_hd__bu
 Xgate1         clock          enable1 VSS VSS VDD VDD phase1_n sky130_fd_sc_hd__nand2_2
 Xinv1          phase1_n       VSS VSS VDD VDD phase1         sky130_fd_sc_hd__inv_2
 
-* PH1D falls four delay cells after PH1 and rises with it. The comparators
-* decide inside that window, while the summer plates are still driven, because
-* their kickback on a floating U pulled its common mode down by 0.3 V.
+* PH1D falls four delay cells after PH1 and rises with it, so the bottom
+* plates of Cs1 and Cs2 open well after their top plates and after the
+* strobe.
 Xhold1_a       phase1         VSS VSS VDD VDD hold1_a        sky130_fd_sc_hd__dlygate4sd3_1
 Xhold1_b       hold1_a        VSS VSS VDD VDD hold1_b        sky130_fd_sc_hd__dlygate4sd3_1
 Xhold1_c       hold1_b        VSS VSS VDD VDD hold1_c        sky130_fd_sc_hd__dlygate4sd3_1

@@ -98,6 +98,15 @@ time-step breakpoints after that edge, `signoff sim signoff/agrelta.toml
 modulator --corner fast_hot` on the current tree gave 0.343 mV in fast mode
 and 0.412 mV in low-power mode, at 0.2263 mW and 0.1274 mW.
 
+### 2.2 Flash threshold scale
+
+The quantizer bench (`signoff sim signoff/agrelta.toml quantizer`) puts the
+flash trip points at 1.22 times their nominal values at tt and up to 1.47
+times at slow_cold, from comparator kickback on the summing node, with the
+summer gain within 1.9 % of 1/4. No row judges it, and the converted value
+does not depend on it, but it widens the integrator swing (doc/design_notes.rst,
+note 8). It is not fixed yet.
+
 ## 3 Pins
 
 The top cell `agrelta` (spice/agrelta.spice) has the pins below.
