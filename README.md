@@ -42,23 +42,23 @@ typical whole-circuit run.
 ## 2 Results
 
 The table below is signoff's spec/table.md, with the row names added, from
-the run `signoff run signoff/agrelta.toml` on commit 6d75312 of 2026-12-23.
-Every figure comes from the schematic, that is, from transistor-level
-netlists of the cells in spice/ with junction areas and estimated wire loads.
-No figure comes yet from the model or from an extracted layout. Every row
-that is not met or not measured stands in signoff/pending. Section 2.1
-gives the later run for conversion at fast_hot.
+the clean-clone `.ci/run` of commit 60dd224 on 2026-12-23 (`signoff run
+signoff/agrelta.toml`, 8 cores). Every figure comes from the schematic, that
+is, from transistor-level netlists of the cells in spice/ with junction
+areas and estimated wire loads. No figure comes yet from the model or from an
+extracted layout. Every row that is not met or not measured stands in
+signoff/pending, except the start-up row, which section 2.1 explains.
 
-| Row | Description | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Description |  Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
-| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
-| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 446.15 | mV | fast_hot | 0.343 | 446.15 | missed on the schematic |
-| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 118.47 | mV | fast_hot | 0.275 | 118.47 | missed on the schematic |
-| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 | 10 | clocks | tt | 8 | 10 | met on the schematic |
-| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.1656 | mW | tt | 0.1656 | 0.1656 | met on the schematic |
-| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0828 | mW | tt | 0.0828 | 0.0828 | met on the schematic |
-| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.1656 | mW | tt | 0.1656 | 0.1656 | met on the schematic (stretch) |
+| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.343 | mV | tt | 0.343 | 0.343 | met on the schematic |
+| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.412 | mV | tt | 0.343 | 0.412 | met on the schematic |
+| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.412 | mV | fast_hot | 0.343 | 0.412 | met on the schematic |
+| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 |  | clocks |  |  |  | not measured |
+| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.1652 | mW | tt | 0.1652 | 0.1652 | met on the schematic |
+| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0827 | mW | tt | 0.0827 | 0.0827 | met on the schematic |
+| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.1652 | mW | tt | 0.1652 | 0.1652 | met on the schematic (stretch) |
 | ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 64.103 | dB | fast_hot | 64.103 | 66.259 | met on the schematic |
 | ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 62.191 | dB | fast_hot | 62.191 | 63.556 | met on the schematic |
 | ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 62.083 | dB | fast_hot | 62.083 | 65.493 | met on the schematic |
@@ -88,15 +88,15 @@ gives the later run for conversion at fast_hot.
 | flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-### 2.1 Conversion at fast_hot
+### 2.1 Start-up
 
-The run above missed conversion_fast and conversion_low_power at fast_hot
-(446 mV and 118 mV). The DAC followed the right codes, but the DOUT0 and
-DOUT1 registers missed a 1 at the rising CLK edge in the simulation, because
-ngspice stepped over the edge (doc/design_notes.rst, note 7). With
-time-step breakpoints after that edge, `signoff sim signoff/agrelta.toml
-modulator --corner fast_hot` on the current tree gave 0.343 mV in fast mode
-and 0.412 mV in low-power mode, at 0.2263 mW and 0.1274 mW.
+In that run the start-up bench ran past its 30-minute time-out while it
+shared the cores with the twelve whole-circuit runs, so the start-up row was
+not measured and the run ended SIGNOFF FAIL. The bench now has a 60-minute
+time-out. In the earlier sign-off run of commit 6d75312 the row was met at
+every corner, at 8 to 10 clocks against 32. Run alone on the current tree
+(`signoff sim signoff/agrelta.toml startup`, 7 min 14 s on 8 cores), the row
+was met at 8, 8 and 9 clocks at tt, slow_cold and fast_hot.
 
 ### 2.2 Flash threshold scale
 
