@@ -151,9 +151,9 @@ def worst_error(values):
     return max(abs(value - applied) for applied, value in pairs)
 
 
-def swing(data, period, first=RESET_CLOCKS + 1):
-    """Integrator outputs at the end of each hold phase, just before the strobe."""
-    times = (np.arange(first, CLOCKS) + 0.45) * period
+def swing(data, period):
+    """Integrator outputs at the end of each hold phase from the first clock after reset."""
+    times = (np.arange(RESET_CLOCKS + 1, CLOCKS) + 0.45) * period
     v1 = sample(data, times, "v(xdut.v1p)") - sample(data, times, "v(xdut.v1n)")
     v2 = sample(data, times, "v(xdut.v2p)") - sample(data, times, "v(xdut.v2n)")
     return v1, v2
@@ -183,8 +183,9 @@ def main(argv=None):
             value = levels.windowed_value(codes)
             converted.append((INPUTS[sign], value))
             powers.append(average_power(data, values["vdd"], levels.SETTLING_CLOCKS * period))
-            v1, v2 = swing(data, period, first=levels.SETTLING_CLOCKS)
-            start_v1, _ = swing(data, period)
+            start_v1, start_v2 = swing(data, period)
+            settled = levels.SETTLING_CLOCKS - (RESET_CLOCKS + 1)
+            v1, v2 = start_v1[settled:], start_v2[settled:]
             np.savetxt(values["folder"] / f"{name}.swing.csv", np.column_stack([v1, v2]), delimiter=",",
                        header="v1_v,v2_v", comments="")
             record[name] = {"value_v": value, "codes": codes.tolist(), "power_w": powers[-1],
