@@ -16,7 +16,7 @@ reading of the plan added findings 11 to 13. Each finding below gives the
 failing case, its severity, the fix taken into the design and the run that
 covers it. The state column says what that run showed, in design runs of
 ``signoff sim`` at one corner at a time or in the sign-off run named in the
-README.
+README. Every figure in it comes from the schematic.
 
 .. list-table::
    :header-rows: 1
