@@ -2,64 +2,122 @@
 # startup.py
 # Settling clocks after power-up and after reset
 # ---------------------------------------------------------------------------
-import os
-import pathlib
+import json
 import sys
 
 import numpy as np
 
-from agrelta import ngspice
+from agrelta import deck, levels, ngspice
 
-PERIOD = 312.5e-9
 RAMP = 1e-6
-PULSE_START = RAMP + 40 * PERIOD
-PULSE_END = PULSE_START + 2 * PERIOD
+INPUT = 0.25
+RELEASE_CLOCKS = 2
+SEGMENT_CLOCKS = 48
+PULSE_CLOCKS = 2
+LIMIT_CLOCKS = 32
+MEAN_CLOCKS = 16
+ACTIVITY_CLOCKS = 8
 COMMON_MODE_WINDOW = 0.05
+LEVEL_WINDOW = 0.05
+V1_STEP = 5e-3
+NODES = ["v(dout0)", "v(dout1)", "v(dout2)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
+
+
+def schedule(period):
+    """Start of the record after the ramp, the reset pulse, and the end of the run, in seconds."""
+    pulse_start = RAMP + SEGMENT_CLOCKS * period
+    pulse_end = pulse_start + PULSE_CLOCKS * period
+    return pulse_start, pulse_end, pulse_end + SEGMENT_CLOCKS * period
+
+
+def write_deck(values, mode):
+    period = 1.0 / deck.MODES[mode]
+    pulse_start, pulse_end, stop = schedule(period)
+    release = RAMP + RELEASE_CLOCKS * period
+    vdd = values["vdd"]
+    reset = [(0, 0), (release, 0), (release + 1e-9, vdd), (pulse_start, vdd), (pulse_start + 1e-9, 0),
+             (pulse_end, 0), (pulse_end + 1e-9, vdd)]
+    return deck.write(values, f"startup_{mode}", mode, INPUT, round((stop - RAMP) * deck.MODES[mode]), NODES,
+                      reset=reset, ramp=RAMP)
 
 
 def settled_clocks(good):
-    """Clocks until every later sample is good; the whole record plus one when it never settles."""
+    """Clocks until every later judged clock is good; one more than the record when the last is bad."""
     good = np.asarray(good, dtype=bool)
     if good.size == 0:
-        raise ValueError("no samples")
+        raise ValueError("no judged clocks")
     bad = np.flatnonzero(~good)
     return 0 if bad.size == 0 else int(bad[-1]) + 1
 
 
-def sample_good(data, times, vdd):
-    """Both OTA output common modes near VDD/2 and every DOUT bit a clean level."""
-    def at(node):
-        return np.interp(times, data["time"], data[node])
+def clock_states(data, start, period, clocks, vdd, span):
+    """Per clock from start: both common modes, the DAC level of DOUT (nan while unclear) and v1."""
+    def at(node, offset):
+        return np.interp(start + (np.arange(clocks) + offset) * period, data["time"], data[node])
 
-    common1 = (at("v(xdut.v1p)") + at("v(xdut.v1n)")) / 2
-    common2 = (at("v(xdut.v2p)") + at("v(xdut.v2n)")) / 2
-    good = (np.abs(common1 - vdd / 2) < COMMON_MODE_WINDOW) & (np.abs(common2 - vdd / 2) < COMMON_MODE_WINDOW)
+    # v1 and v2 held at the end of phase 1, DOUT after its rising-edge update
+    common = np.maximum(np.abs((at("v(xdut.v1p)", 0.45) + at("v(xdut.v1n)", 0.45)) / 2 - vdd / 2),
+                        np.abs((at("v(xdut.v2p)", 0.45) + at("v(xdut.v2n)", 0.45)) / 2 - vdd / 2))
+    codes = np.zeros(clocks)
     for bit in range(3):
-        volts = at(f"v(dout{bit})")
-        good &= (volts < 0.1 * vdd) | (volts > 0.9 * vdd)
+        volts = at(f"v(dout{bit})", 0.5)
+        codes += np.where((volts < 0.1 * vdd) | (volts > 0.9 * vdd), (volts > vdd / 2) * float(1 << bit), np.nan)
+    level = np.full(clocks, np.nan)
+    known = np.isfinite(codes)
+    if known.any():
+        level[known] = span * levels.code_level(codes[known].astype(int))
+    v1 = at("v(xdut.v1p)", 0.45) - at("v(xdut.v1n)", 0.45)
+    return common, level, v1
+
+
+def judged(common, level, v1, vin):
+    """Good clocks: common modes in window, the next 16 DAC levels' mean near the input, v1 moving
+    within the next 8 clocks. Only clocks whose windows fit in the record are judged."""
+    count = common.size - MEAN_CLOCKS + 1
+    if count <= LIMIT_CLOCKS:
+        raise ValueError(f"{common.size} clocks cannot show a settling of {LIMIT_CLOCKS}")
+    moved = np.abs(np.diff(v1)) > V1_STEP
+    good = np.zeros(count, dtype=bool)
+    for clock in range(count):
+        mean = np.mean(level[clock:clock + MEAN_CLOCKS])
+        good[clock] = (common[clock] < COMMON_MODE_WINDOW and np.isfinite(mean)
+                       and abs(mean - vin) < LEVEL_WINDOW and moved[clock:clock + ACTIVITY_CLOCKS].any())
     return good
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    data = ngspice.read_wrdata(folder / "startup.data")
+def settle(data, start, period, vdd, span):
+    common, level, v1 = clock_states(data, start, period, SEGMENT_CLOCKS, vdd, span)
+    return settled_clocks(judged(common, level, v1, INPUT))
 
-    # Samples late in each clock, after DOUT has updated
-    after_ramp = RAMP + (np.arange(int((PULSE_START - RAMP) / PERIOD)) + 0.9) * PERIOD
-    after_reset = PULSE_END + (np.arange(int((data["time"][-1] - PULSE_END) / PERIOD)) + 0.9) * PERIOD
-    if after_reset.size < 32:
-        raise ValueError("the record ends too soon after the reset pulse")
-    from_ramp = settled_clocks(sample_good(data, after_ramp, vdd))
-    from_reset = settled_clocks(sample_good(data, after_reset, vdd))
-    print(f"settle_from_ramp_clocks = {from_ramp}")
-    print(f"settle_from_reset_clocks = {from_reset}")
-    print(f"settle_clocks = {max(from_ramp, from_reset)}")
+
+def main():
+    values = deck.corner()
+    span = values["vrefp"] - values["vrefn"]
+    processes = {}
+    for mode in deck.MODES:
+        path = write_deck(values, mode)
+        processes[mode] = ngspice.start(path, path.with_suffix(".log"))
+    cpu = ngspice.wait(list(processes.values()))
+
+    record = {}
+    for mode in deck.MODES:
+        period = 1.0 / deck.MODES[mode]
+        _, pulse_end, _ = schedule(period)
+        data = ngspice.read_wrdata(values["folder"] / f"startup_{mode}.data")
+        from_ramp = settle(data, RAMP, period, values["vdd"], span)
+        from_reset = settle(data, pulse_end, period, values["vdd"], span)
+        record[mode] = {"from_ramp": from_ramp, "from_reset": from_reset, "cpu_s": cpu[processes[mode].pid]}
+        print(f"settle_{mode}_from_ramp_clocks = {from_ramp}")
+        print(f"settle_{mode}_from_reset_clocks = {from_reset}")
+        print(f"cpu_startup_{mode}_s = {record[mode]['cpu_s']:.1f}")
+    print(f"settle_clocks = {max(max(entry['from_ramp'], entry['from_reset']) for entry in record.values())}")
+    (values["folder"] / "startup.json").write_text(json.dumps(record, indent=1))
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (KeyError, ValueError, ngspice.SimulationError) as failure:
         print(f"startup: {failure}", file=sys.stderr)
         sys.exit(1)
