@@ -10,7 +10,7 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms clean
+.PHONY: all run test signoff histograms ladder-mismatch clean
 
 all: netlist
 
@@ -42,6 +42,10 @@ signoff: $(VENV)/.done netlist
 # Integrator output histograms from the last typical run of `make run`
 histograms: $(VENV)/.done
 	$(PYTHON) doc/plots/histograms.py build/signoff/agrelta.sim.modulator/spec/modulator/tt doc/integrator_histograms.png
+
+# Ladder DAC level and threshold errors over 40 fixed-seed samples at slow_cold
+ladder-mismatch: $(VENV)/.done
+	$(SIGNOFF) sim $(CONFIG) ladder_mismatch --corner slow_cold --samples 40
 
 clean:
 	rm -rf build
