@@ -10,7 +10,7 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms ladder-mismatch clean
+.PHONY: all run test signoff histograms ladder-mismatch startup-stuck clean
 
 all: netlist
 
@@ -46,6 +46,13 @@ histograms: $(VENV)/.done
 # Ladder DAC level and threshold errors over 40 fixed-seed samples at slow_cold
 ladder-mismatch: $(VENV)/.done
 	$(SIGNOFF) sim $(CONFIG) ladder_mismatch --corner slow_cold --samples 40
+
+# Start-up bench on a copy whose integrators are held in reset; it must not settle
+startup-stuck: $(VENV)/.done
+	rm -rf build/stuck && mkdir -p build/stuck
+	git archive HEAD | tar -x -C build/stuck
+	cd build/stuck && patch -p1 < tests/cases/startup_stuck_integrators.patch
+	cd build/stuck && $(SIGNOFF) sim signoff/agrelta.toml startup --corner tt --samples 0
 
 clean:
 	rm -rf build
