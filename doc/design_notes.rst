@@ -120,3 +120,20 @@ commit 6d75312, but in the run of commit 60dd224, with two more breakpoint
 sources, its three runs had not finished after the default 30 minutes while
 they shared the 8 cores with the twelve whole-circuit runs. The bench now
 has a 60-minute time-out, as the modulator bench has.
+
+10. Start-up bench blind to a dead loop
+---------------------------------------
+
+The first start-up bench ran fast mode only, ramped RST_N with VDD and
+judged each clock by the output common modes and clean DOUT levels. At its
++0.25 V input a loop with both integrators stuck gives a steady code 4 with
+both common modes at VDD/2, so it passed. The bench now runs each mode as
+its own ngspice process (agrelta/startup.py), holds RST_N low through the
+supply ramp and two clocks after it, and judges each clock by three
+conditions that must all hold from the settling clock on: both common modes
+within 50 mV of VDD/2, the mean DAC level of DOUT over that clock and the
+next 15 within 50 mV of the input, and a change of v1 by more than 5 mV
+within that clock and the next 7. A dead loop is about 107 mV off in the
+mean and never moves v1. Each record after the ramp and after the reset
+pulse is 48 clocks, which judges clocks 0 to 32, so a loop that has not
+settled by clock 32 is counted as 33 and fails the row.
