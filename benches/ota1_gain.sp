@@ -17,10 +17,11 @@
 * Integrator and its loads
 * ============================================================================
 
-.subckt gain_stage VXP VXN VRP VRN VCMO VCMI VBP VCP VCN VBN
+.subckt gain_stage VXP VXN VRP VRN VCMO VCMI VBP VCP VCN VREF
 + PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
 
-XOTA SUMP SUMN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B VDD VSS ota1
+* CMFB output strapped to the sink gates, as in integrator1
+XOTA SUMP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD VSS ota1
 XSC  VXP VXN DACP DACN VCMI SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS
 + sc_integrator1
 
@@ -60,6 +61,7 @@ CCMI  VCMI   0    4p
 IB    VDD    IBIAS 10u
 VLP   LP     0     {lp*vdd}
 XB    IBIAS  LP VBP VCP VCN VBN VDD 0 bias
+XR    VBP    VCP VREF VDD 0 cmfb_reference
 
 * ============================================================================
 * Clock phases
@@ -130,17 +132,17 @@ RR1N  VRH_S  VR1N 7k
 * Stages at the two input common modes
 * ============================================================================
 
-XS0 VXP VXN VR0P VR0N VCMO VCMI VBP VCP VCN VBN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
+XS0 VXP VXN VR0P VR0N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB VDD 0 gain_stage
-XS1 VXP VXN VR1P VR1N VCMO VCMI VBP VCP VCN VBN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
+XS1 VXP VXN VR1P VR1N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB VDD 0 gain_stage
 
-* Start values for the floating nodes. CMC starts at VBN, where the refresh
+* Start values for the floating nodes. CM starts at VREF, where the refresh
 * capacitors put it, because a start far from its level saturates the
 * outputs for several clocks.
 .ic v(xs0.sump)={vcmi} v(xs0.sumn)={vcmi} v(xs0.outp)={vcmo} v(xs0.outn)={vcmo}
 .ic v(xs1.sump)={vcmi + vlift} v(xs1.sumn)={vcmi + vlift} v(xs1.outp)={vcmo} v(xs1.outn)={vcmo}
-.ic v(xs0.xota.cmc)={cmc0} v(xs1.xota.cmc)={cmc0}
+.ic v(xs0.cm)={cmc0} v(xs1.cm)={cmc0}
 
 .control
 set num_threads=1
@@ -159,8 +161,8 @@ foreach mode 0 1
   alterparam lp = $mode
   reset
   op
-  let vbn_op = v(vbn)
-  alterparam cmc0 = $&vbn_op
+  let vref_op = v(vref)
+  alterparam cmc0 = $&vref_op
   reset
   let tstop = 22 * 312.5e-9 * (1 + 3*$mode)
   tran 1n $&tstop 0 2n

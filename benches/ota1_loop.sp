@@ -67,6 +67,7 @@ RRN   VRN_S  VREFN 10
 IB    VDD    IBIAS 10u
 VLP   LP     0     {lp*vdd}
 XB    IBIAS  LP VBP VCP VCN VBN VDD 0 bias
+XR    VBP    VCP VREF VDD 0 cmfb_reference
 
 * ============================================================================
 * Static phases
@@ -91,7 +92,7 @@ RRSB  RSBS RSTB 100
 * Tian injection: a series source on each side and a current into the load
 * side, driven in antiphase for the differential loop.
 
-XDM   DSUMP DSUMN DYP DYN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B VDD 0 ota1
+XDM   DSUMP DSUMN DYP DYN DCM DCM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
 VDIP  DOUTP DYP dc 0 ac {vac}
 VDIN  DOUTN DYN dc 0 ac {-vac}
 IDIP  0 DOUTP dc 0 ac {iac}
@@ -105,35 +106,35 @@ VDSP  DFP   DSUMN {vcmo + vout/2 - vcmi}
 LDFN  DOUTN DFN  1e6
 VDSN  DFN   DSUMP {vcmo - vout/2 - vcmi}
 
-* CMC hold. The refresh capacitors settle where the output common mode minus
-* CMC equals VCMO minus VBN, and the clocked gain testbench settles within
-* 5 mV of that balance at tt (the rest is charge injection). The source
-* drives CMC toward the balance with a gain of 100, so that junction leakage
-* at 125 C (tens of pA into 1 GOhm) does not move it, as the refresh does in
-* operation. The 1 GOhm path adds 0.1 uS from the outputs to CMC, which is
-* negligible near the crossover.
-BDH   DHOLD 0 v = v(XDM.CMC) + 100*((v(DYP) + v(DYN))/2 - v(XDM.CMC) - v(VCMO) + v(VBN))
-RDH   DHOLD XDM.CMC 1G
+* CM hold, with CMX strapped to CMC as in integrator1. The refresh
+* capacitors settle where the output common mode minus CM equals VCMO
+* minus VREF, and the clocked gain testbench settles within a few mV of
+* that balance (the rest is charge injection). The source drives CM toward
+* the balance with a gain of 100, so that junction leakage at 125 C (tens
+* of pA into 1 GOhm) does not move it, as the refresh does in operation.
+* The 1 GOhm path adds 0.1 uS from the outputs to CM, which is negligible
+* near the crossover.
+BDH   DHOLD 0 v = v(DCM) + 100*((v(DYP) + v(DYN))/2 - v(DCM) - v(VCMO) + v(VREF))
+RDH   DHOLD DCM 1G
 
 * ============================================================================
-* Common-mode loop, broken at CMC
+* Common-mode loop, broken between CMX and CMC
 * ============================================================================
-* Tian injection between the CMFB capacitors and the sink gates
+* Tian injection between the CMFB output and the sink gates
 
-XCA   CSUMP CSUMN COUTP COUTN CCX VBP VCP VCN VDD 0 ota1_amplifier
-XCF   COUTP COUTN CCY VCMO VBN PH1 PH1B PH2 PH2B VDD 0 ota1_cmfb
+XCM   CSUMP CSUMN COUTP COUTN CCY CCX VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
 VCI   CCX  CCY dc 0 ac {vac}
 ICI   0    CCX dc 0 ac {iac}
 XCS   CSUMP CSUMN COUTP COUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB VDD 0
 + loop_stage
 
-* DC paths and CMC hold as above
+* DC paths and CM hold as above
 LCFP  COUTP CFP  1e6
 VCSP  CFP   CSUMN {vcmo + vout/2 - vcmi}
 LCFN  COUTN CFN  1e6
 VCSN  CFN   CSUMP {vcmo - vout/2 - vcmi}
 
-BCH   CHOLD 0 v = v(CCX) + 100*((v(COUTP) + v(COUTN))/2 - v(CCX) - v(VCMO) + v(VBN))
+BCH   CHOLD 0 v = v(CCX) + 100*((v(COUTP) + v(COUTN))/2 - v(CCX) - v(VCMO) + v(VREF))
 RCH   CHOLD CCX 1G
 
 .control

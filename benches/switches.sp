@@ -156,12 +156,12 @@ ISPUN  0 spun   dc 0 ac 1
 * Common-mode feedback of both OTAs
 * ===========================================================================
 * Bias pins hold every amplifier device off, so each output reaches VCMO
-* only through its CMFB gates and refresh node. The gates on the CMC side
-* are the same size and have no pin to drive.
+* only through its CMFB gates and refresh node. The gates on the CMX side
+* are the same size and are not read.
 
 RC1M  sig_source c1vcmo  1k
 RC1I  cmi_source c1in    1k
-XOTA1 c1in c1in c1outp c1outn c1vcmo vdd vdd 0 0 on off on off vdd 0 ota1
+XOTA1 c1in c1in c1outp c1outn c1cm c1cm c1vcmo vdd vdd 0 0 on off on off vdd 0 ota1
 IC1P  0 c1outp dc 0 ac 1
 IC1N  0 c1outn dc 0 ac 1
 
@@ -188,7 +188,7 @@ set num_threads=1
 *   summer_track  two v1 units, 1 pF
 *   summer_plate  two v1 units, 1 pF
 *   summer_reset  the whole sum node, 2 pF
-*   cmfb          refresh and sense capacitors, 0.15 pF
+*   cmfb          ota1 refresh and sense capacitors, 0.39 pF
 let limit = vector(10) * 0
 let limit[1] = 1e3
 let limit[2] = 14e-9 / 1.03e-12 - 1e3
@@ -198,7 +198,7 @@ let limit[5] = 14e-9 / 0.26e-12
 let limit[6] = 14e-9 / 1e-12
 let limit[7] = 14e-9 / 1e-12
 let limit[8] = 14e-9 / 2e-12
-let limit[9] = 14e-9 / 0.15e-12
+let limit[9] = 14e-9 / 0.39e-12
 let worst       = vector(10) * 0
 let worst_level = vector(10) * 0
 let supply      = 0
@@ -312,15 +312,15 @@ repeat 15
     let const.worst_level[8] = const.level
   end
 
-  let ron = vector(8) * 0
-  let ron[0] = real(v(c1outp) - v(xota1.xcmf.rfp))
-  let ron[1] = real(v(c1outn) - v(xota1.xcmf.rfn))
+  * ota1's refresh nodes are inside the drawn cell, so each of its chains
+  * of two equal switches is read from pin to pin and halved
+  let ron = vector(6) * 0
+  let ron[0] = real(v(c1outp) - v(c1vcmo)) / 2
+  let ron[1] = real(v(c1outn) - v(c1vcmo)) / 2
   let ron[2] = real(v(c2outp) - v(xota2.xcmf.rfp))
   let ron[3] = real(v(c2outn) - v(xota2.xcmf.rfn))
-  let ron[4] = real(v(xota1.xcmf.rfp) - v(c1vcmo))
-  let ron[5] = real(v(xota1.xcmf.rfn) - v(c1vcmo))
-  let ron[6] = real(v(xota2.xcmf.rfp) - v(c2vcmo))
-  let ron[7] = real(v(xota2.xcmf.rfn) - v(c2vcmo))
+  let ron[4] = real(v(xota2.xcmf.rfp) - v(c2vcmo))
+  let ron[5] = real(v(xota2.xcmf.rfn) - v(c2vcmo))
   if vecmax(ron) > const.worst[9]
     let const.worst[9] = vecmax(ron)
     let const.worst_level[9] = const.level

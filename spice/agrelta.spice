@@ -13,12 +13,13 @@ XCLK CLK PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB STROBE VDD VSS clock_gen
 XRST RST_N RST RSTB VDD VSS reset_driver
 
 XBIAS IBIAS LP VBP VCP VCN VBN VDD VSS bias
+XCMR  VBP VCP VREF1 VDD VSS cmfb_reference
 XREF  VCMO VCMI VDD VSS refgen
 
 * ---------------------------------------------------------------------------
 * Loop filter
 * ---------------------------------------------------------------------------
-XINT1 INP INN DACP DACN VCMI VCMO V1P V1N VBP VCP VCN VBN
+XINT1 INP INN DACP DACN VCMI VCMO V1P V1N VBP VCP VCN VREF1
 + PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS integrator1
 XINT2 V1P V1N VCMI VCMO V2P V2N VBP VCP VCN VBN
 + PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS integrator2
