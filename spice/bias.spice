@@ -71,11 +71,11 @@ XMP3B PCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMP3C VCN VCP PCN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Self-cascode: diode at the OTA NMOS cascode density (2 uA/um), triode
-* device sets the folding node near 0.36 V. That clears the VDSAT of
-* ota1's long sinks and stays below the input pair's drain limit at
-* fast_hot, where the pair's source falls to about 0.6 V.
+* device sets the folding node. L = 6 lifts it clear of the VDSAT of
+* ota1's long sinks and keeps it below the input pairs' drain limit at
+* fast_hot, where the pair sources fall to about 0.6 V.
 XMN3D VCN VCN NCS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3T NCS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3T NCS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
