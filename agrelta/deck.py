@@ -18,9 +18,8 @@ MODES = {"fast": 3.2e6, "low_power": 0.8e6}
 # breakpoints were put after that edge.
 STEPS_PER_CLOCK = 100
 
-# Truncation-error factor, 10 against the default 7 (doc/cpu_time.rst).
-# AGRELTA_TRTOL sets another
-# for the comparison runs of doc/cpu_time.rst.
+# Truncation-error factor, 10 against ngspice's default of 7. AGRELTA_TRTOL
+# sets another for the comparison runs of doc/cpu_time.rst.
 TRTOL = float(os.environ.get("AGRELTA_TRTOL", 10))
 
 TEMPLATE = """\
