@@ -137,3 +137,43 @@ within that clock and the next 7. A dead loop is about 107 mV off in the
 mean and never moves v1. Each record after the ramp and after the reset
 pulse is 48 clocks, which judges clocks 0 to 32, so a loop that has not
 settled by clock 32 is counted as 33 and fails the row.
+
+11. First OTA noise from the folding sinks
+------------------------------------------
+
+The ota1_noise bench gave 62.4 uV rms (fast) and 61.1 uV rms (low power) at
+tt for the first OTA, 96 % of it flicker noise of the four 2/1 um folding
+sinks a side, against a budget of 17 uV rms. The sinks are now four
+nfet_01v8_lvt units of 4/9 um a side. With the sinks long, the PMOS loads
+gave 7.5 uV a side, 46 % of the rest, so each load unit became a stack of two
+4/1 um devices on the same VBP line, a quarter of their flicker noise power.
+The bench then gave 10.6 to 12.9 uV rms at every corner in both modes
+(schematic, ``signoff sim signoff/agrelta.toml ota1_noise --corner C
+--samples 0``).
+
+12. Long sinks and the cascode bias
+-----------------------------------
+
+With 3/9 um sinks the folding node sat at 0.26 V against a saturation
+voltage of 0.27 V, and cascode noise rose. VCN was raised by lengthening the
+triode device of the bias self-cascode. At L = 10 um the folding node rose
+to 0.56 V at fast_hot while the input pair's source sat at 0.63 V, so the
+pair entered triode and the fast-mode noise reached 26 uV. The triode device
+is now 1/6 um, which raises VCN by about 0.1 V rather than the 0.25 V first
+estimated, and 4 um wide sink units lower their saturation voltage. The
+second OTA shares VCN, and its fast-mode gain at fast_hot fell from 62.1 dB
+to 58.5 dB, still above the specification's 50 dB.
+
+13. CMFB reference for the long sinks
+-------------------------------------
+
+The SC-CMFB refreshes its capacitors to VCMO - VBN, which put the sink gates
+where the old short sinks carried their current. With the long lvt sinks the
+output common mode moved 0.13 V to 0.29 V off VCMO at the corners. The
+refresh reference is now the gate of a diode-connected sink unit carrying
+4 uA from the bias lines (cell cmfb_reference), and the output common mode
+is within 1.7 mV to 8.6 mV of VCMO at every corner. Scaling the sense
+capacitors to the 1.6 pF of sink gates on CMC lowered the differential
+crossing at tt from 14.7 MHz to 9.1 MHz, past the 16 ns settling budget, so
+the sense capacitors stay near 134 fF and the refresh capacitors were raised
+to 250 fF instead.
