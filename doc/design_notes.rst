@@ -177,3 +177,12 @@ capacitors to the 1.6 pF of sink gates on CMC lowered the differential
 crossing at tt from 14.7 MHz to 9.1 MHz, past the 16 ns settling budget, so
 the sense capacitors stay near 134 fF and the refresh capacitors were raised
 to 250 fF instead.
+
+``make startup-stuck`` applies tests/cases/startup_stuck_integrators.patch
+to a copy, which ties the reset driver's input low so that both integrators
+stay in reset while the decoder runs. At tt on the schematic of commit 50fc69c
+(before the first OTA's noise change, trtol 7) the bench printed 33
+clocks for both modes, from the ramp and from the reset pulse, so the stuck
+loop fails the start-up row, while the same bench on the working circuit
+printed 8 clocks (fast) and 7 clocks (low power) from the ramp and 0 after
+the reset pulse.
