@@ -66,3 +66,61 @@ took 20 s. The whole CI is thus about 56 minutes on 8 cores, against the
 55 min 41 s of wall time and 422 CPU minutes, and failed only because the
 start-up bench ran past its 30-minute time-out (design notes, note 9). The twelve whole-circuit runs set its critical
 path, so the CI budget is reset to about 400 core-minutes.
+
+4. Truncation-error factor
+--------------------------
+
+The whole-circuit runs use ``.option trtol=10`` in place of ngspice's
+default of 7. The modulator bench was run at tt with both settings
+(``AGRELTA_TRTOL=7`` and ``AGRELTA_TRTOL=10``, ``signoff sim
+signoff/agrelta.toml modulator --corner tt --samples 0``, commit 50fc69c,
+schematic, four runs at a time beside the design benches of other blocks).
+The table below compares the four runs of each setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU, trtol 7
+     - CPU, trtol 10
+     - Windowed value, both settings
+     - v1 / v2 peak, trtol 7
+     - v1 / v2 peak, trtol 10
+     - Codes that differ
+   * - fast, +0.5 V
+     - 1241 s
+     - 868 s
+     - 500.412 mV
+     - 0.266 / 0.242 V
+     - 0.266 / 0.282 V
+     - 48 of 160, from clock 35
+   * - fast, -0.5 V
+     - 1215 s
+     - 853 s
+     - -500.412 mV
+     - 0.255 / 0.223 V
+     - 0.266 / 0.271 V
+     - 47 of 160, from clock 35
+   * - low power, +0.5 V
+     - 1229 s
+     - 878 s
+     - 500.343 mV
+     - 0.269 / 0.253 V
+     - 0.255 / 0.287 V
+     - 45 of 160, from clock 21
+   * - low power, -0.5 V
+     - 1222 s
+     - 908 s
+     - -500.343 mV
+     - 0.263 / 0.256 V
+     - 0.253 / 0.280 V
+     - 33 of 160, from clock 21
+
+The setting of 10 runs 1.41 times faster. Over 160 clocks the code sequences
+part after 21 to 35 clocks, once a decision near a threshold falls the other
+way, so the 16-clock finding that every code is unchanged does not carry to
+the whole run. Both settings give the same windowed value to 1 uV, which is
+what the conversion and agreement rows read, and peaks within 48 mV, well
+inside the +-0.4 V swing. The setting was taken on that ground. The
+comparison was run at tt only. It has not been run at slow_cold and
+fast_hot, which signoff/pending records.
