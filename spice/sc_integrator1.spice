@@ -74,15 +74,4 @@ XROUP OTA_OUTP RSTB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 
 XRINN OTA_INP  RST  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XRINP OTA_INP  RSTB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-* Bottom plates carry the metal-3 plate parasitic as well as the wiring.
-CWBP DACP    VSS 30f
-CWBN DACN    VSS 30f
-CWTP TOPP    VSS 8f
-CWTN TOPN    VSS 8f
-CWIP OTA_INP VSS 10f
-CWIN OTA_INN VSS 10f
-
 .ends sc_integrator1

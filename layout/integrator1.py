@@ -1,0 +1,394 @@
+# ---------------------------------------------------------------------------
+# integrator1.py
+# Drawn first integrator: OTA, capacitor array, switches
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+# ===========================================================================
+# Layers and rules
+# ===========================================================================
+
+LAYER = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
+    "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
+    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44), "nsdm":  (93, 44),
+    "psdm":  (94, 20), "npc":   (95, 20), "lvtn":  (125, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+PITCH = 0.64        # finger pitch, holds an l = 0.35 gate between contacts
+CONTACT = 0.17
+MIM = 11.03         # 250 fF unit, as in the schematic
+MIM_SPACE = 2.0     # capm 1.34 um from the wide dummy plates (capm.11)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*number) for key, number in LAYER.items()}
+        self.text = {key: layout.layer(*number) for key, number in TEXT.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, name, x, y):
+        self.cell.shapes(self.text[layer]).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    # -----------------------------------------------------------------------
+    # Vias
+    # -----------------------------------------------------------------------
+
+    def via(self, x, y, lower, upper):
+        """Stack of cuts at (x, y) from layer lower up to layer upper."""
+        order = ["li", "met1", "met2", "met3", "met4"]
+        for bottom, top in zip(order[order.index(lower):order.index(upper)],
+                               order[order.index(lower) + 1:order.index(upper) + 1]):
+            if bottom == "li":
+                self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+                self.square("mcon", x, y, 0.17)
+                self.square("met1", x, y, 0.29)
+            elif bottom == "met1":
+                self.square("met1", x, y, 0.32)
+                self.square("via", x, y, 0.15)
+                self.square("met2", x, y, 0.32)
+            elif bottom == "met2":
+                self.square("met2", x, y, 0.4)
+                self.square("via2", x, y, 0.2)
+                self.square("met3", x, y, 0.5)
+            else:
+                self.square("met3", x, y, 0.5)
+                self.square("via3", x, y, 0.2)
+                self.square("met4", x, y, 0.5)
+
+    # -----------------------------------------------------------------------
+    # Wires
+    # -----------------------------------------------------------------------
+
+    def hwire(self, layer, x0, x1, y, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+    # -----------------------------------------------------------------------
+    # Taps
+    # -----------------------------------------------------------------------
+
+    def tap_row(self, x0, x1, y, kind):
+        """Substrate (kind "p") or well (kind "n") tap with a metal-1 rail."""
+        self.box("tap", x0, y - 0.205, x1, y + 0.205)
+        self.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+        count = int((x1 - x0 - 0.24 - CONTACT) / 0.34) + 1
+        start = snap((x0 + x1) / 2 - (count - 1) * 0.34 / 2)
+        for k in range(count):
+            self.square("licon", start + k * 0.34, y, CONTACT)
+        self.box("li", start - 0.165, y - 0.085, start + (count - 1) * 0.34 + 0.165, y + 0.085)
+        count = int((x1 - x0 - 0.6 - CONTACT) / 0.36) + 1
+        start = snap((x0 + x1) / 2 - (count - 1) * 0.36 / 2)
+        for k in range(count):
+            self.square("mcon", start + k * 0.36, y, CONTACT)
+        self.box("met1", x0, y - 0.2, x1, y + 0.2)
+
+    # -----------------------------------------------------------------------
+    # Transistors
+    # -----------------------------------------------------------------------
+
+    def mos(self, x, y, kind, width, length, fingers, gate_side, lvt=False, pitch=PITCH):
+        """Fingers along x with contact columns at x + i * pitch.
+
+        The diffusion spans y to y + width. The gate bar is drawn on
+        gate_side ("below" or "above") and carries a metal-1 gate pad at
+        the returned point. Returns the column centres and the gate pad.
+        """
+        columns = [x + i * pitch for i in range(fingers + 1)]
+        self.box("diff", columns[0] - 0.145, y, columns[-1] + 0.145, y + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, columns[0] - 0.27, y - 0.125, columns[-1] + 0.27, y + width + 0.125)
+        if lvt:
+            self.box("lvtn", columns[0] - 0.325, y - 0.18, columns[-1] + 0.325, y + width + 0.18)
+
+        # Source and drain contacts
+        count = int((width - 0.12 - CONTACT) / 0.34) + 1
+        first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
+        mcount = int((width - CONTACT - 0.12) / 0.36) + 1
+        mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
+        for column in columns:
+            for k in range(count):
+                self.square("licon", column, first + k * 0.34, CONTACT)
+            self.box("li", column - 0.085, first - 0.165, column + 0.085,
+                     first + (count - 1) * 0.34 + 0.165)
+            for k in range(mcount):
+                self.square("mcon", column, mfirst + k * 0.36, CONTACT)
+            self.box("met1", column - 0.13, y, column + 0.13, y + width)
+
+        # Gates and gate bar
+        centres = [column + pitch / 2 for column in columns[:-1]]
+        if gate_side == "below":
+            bar0, bar1 = y - 0.58, y - 0.25
+            for centre in centres:
+                self.box("poly", centre - length / 2, bar0, centre + length / 2, y + width + 0.13)
+        else:
+            bar0, bar1 = y + width + 0.25, y + width + 0.58
+            for centre in centres:
+                self.box("poly", centre - length / 2, y - 0.13, centre + length / 2, bar1)
+        middle = (bar0 + bar1) / 2
+        self.box("poly", min(centres[0] - length / 2, centres[0] - 0.165), bar0,
+                 max(centres[-1] + length / 2, centres[-1] + 0.165), bar1)
+        for centre in centres:
+            self.square("licon", centre, middle, CONTACT)
+        self.box("npc", centres[0] - 0.185, middle - 0.185, centres[-1] + 0.185, middle + 0.185)
+        self.box("li", centres[0] - 0.165, middle - 0.085, centres[-1] + 0.165, middle + 0.085)
+        gate = (centres[len(centres) // 2], middle)
+        self.square("mcon", gate[0], gate[1], CONTACT)
+        self.square("met1", gate[0], gate[1], 0.29)
+        return columns, gate
+
+
+# ===========================================================================
+# Switched-capacitor array and switches
+# ===========================================================================
+
+def mim_unit(cell, x, y, dummy):
+    """One capacitor unit with its lower left capm corner at (x, y)."""
+    margin = 0.5 if dummy else 0.14
+    cell.box("capm", x, y, x + MIM, y + MIM)
+    cell.box("met3", x - margin, y - margin, x + MIM + margin, y + MIM + margin)
+    middle_x, middle_y = x + MIM / 2, y + MIM / 2
+    for i in range(-2, 3):
+        for j in range(-2, 3):
+            cell.square("via3", middle_x + 0.4 * i, middle_y + 0.4 * j, 0.2)
+    if dummy:
+        # Both plates on the supply through via3 in the wide bottom plate
+        for k in range(-6, 7):
+            cell.square("via3", middle_x + 0.8 * k, y - 0.3, 0.2)
+        cell.box("met4", x - 0.5, y - 0.5, x + MIM + 0.5, y + MIM + 0.5)
+    else:
+        cell.box("met4", middle_x - 1.1, middle_y - 1.1, middle_x + 1.1, middle_y + 1.1)
+
+
+def transmission_gate(cell, x, y, n_fingers, p_fingers, n_length, p_length):
+    """nfet below, pfet above, contact columns shared between them.
+
+    Returns the column centres, the two gate pads and the strap heights.
+    The even columns form terminal A and the odd ones terminal B.
+    """
+    n_columns, n_gate = cell.mos(x, y, "n", 2, n_length, n_fingers, "below", lvt=True)
+    p_y = y + 2 + 1.6
+    p_columns, p_gate = cell.mos(x, p_y, "p", 2, p_length, p_fingers, "above", lvt=True)
+    strap_a, strap_b = y + 2.5, y + 3.1
+    left, right = p_columns[0] - 0.5, p_columns[-1] + 0.5
+    cell.hwire("met2", left - 0.25, right, strap_a, 0.3)
+    cell.hwire("met2", left, right + 0.25, strap_b, 0.3)
+    for i, column in enumerate(p_columns):
+        bottom = y if i < len(n_columns) else strap_a - 0.25
+        cell.box("met1", column - 0.13, bottom, column + 0.13, p_y + 2)
+        cell.via(column, strap_a if i % 2 == 0 else strap_b, "met1", "met2")
+    return (left, strap_a), (right, strap_b), n_gate, p_gate
+
+
+def draw_sc_integrator1(layout):
+    sc = Cell(layout, "sc_integrator1")
+    pitch = MIM + MIM_SPACE
+
+    # -----------------------------------------------------------------------
+    # Floor plan
+    # -----------------------------------------------------------------------
+    # Rows from the bottom: switches, bus channel, dummy row, channel 0,
+    # unit rows 0 and 1, channel 1, dummy row. Left buses carry the top
+    # plates, right buses the bottom plates.
+    top_nets = ["TOPP", "TOPN", "OTA_INN", "OTA_INP"]
+    bottom_nets = ["DACP", "DACN", "OTA_OUTP", "OTA_OUTN"]
+    columns = 10
+    array_x = 6.0
+    bus_left = {net: 1.0 + 1.2 * k for k, net in enumerate(top_nets)}
+    array_right = array_x + columns * pitch - MIM_SPACE
+    bus_right = {net: array_right + 1.8 + 1.2 * k for k, net in enumerate(bottom_nets)}
+
+    vdd_rail = 14.4
+    channel_y = vdd_rail + 1.4
+    track = {"VCMI": channel_y}
+    for k in range(4):
+        track[top_nets[k]] = channel_y + 0.9 * (k + 1)
+        track[bottom_nets[k]] = channel_y + 0.9 * (k + 1)
+    dummy0_y = channel_y + 0.9 * 4 + 0.25 + 1.2 + 0.14 + 0.2
+
+    # Channel offsets from a row's bottom plate edge
+    bottom_offsets = [0.5, 1.2, 1.9, 2.6]
+    top_offsets = [3.4, 4.3, 5.2, 6.1]
+    channel = 6.35 + 1.2 + 0.28 + 0.2
+
+    row0_y = dummy0_y + MIM + channel
+    row1_y = row0_y + pitch
+    dummy1_y = row1_y + MIM + channel
+
+    # -----------------------------------------------------------------------
+    # Capacitor units
+    # -----------------------------------------------------------------------
+    # Each row holds two units of each kind, mirrored about the centre, and
+    # the second row is the first one reversed, so that Cs1 and Ci1 share a
+    # centroid on each side.
+    order = ["CSP", "CIP", "CSN", "CIN", "CIN", "CSN", "CIP", "CSP"]
+    nets = {"CSP": ("TOPP", "DACP"), "CSN": ("TOPN", "DACN"),
+            "CIP": ("OTA_INN", "OTA_OUTP"), "CIN": ("OTA_INP", "OTA_OUTN")}
+    for row, (y, kinds, downward) in enumerate([(row0_y, order, True),
+                                                (row1_y, order[4:] + order[:4], False)]):
+        edge = y - 0.14 if downward else y + MIM + 0.14
+        sign = -1 if downward else 1
+        for k, kind in enumerate(kinds):
+            x = array_x + (k + 1) * pitch
+            mim_unit(sc, x, y, False)
+            top, bottom = nets[kind]
+
+            # Top plate to its track on metal 3
+            top_y = edge + sign * top_offsets[top_nets.index(top)]
+            stub = x + MIM / 2 - 0.8
+            sc.vwire("met4", stub, y + MIM / 2, top_y, 0.5)
+            sc.via(stub, top_y, "met3", "met4")
+
+            # Bottom plate to its track on metal 2
+            bottom_y = edge + sign * bottom_offsets[bottom_nets.index(bottom)]
+            stub = x + MIM / 2 + 1.5
+            sc.vwire("met3", stub, y + MIM / 2, bottom_y, 0.5)
+            sc.via(stub, bottom_y, "met2", "met3")
+
+        for k, net in enumerate(top_nets):
+            sc.hwire("met3", bus_left[net] - 0.25, array_x + 9 * pitch - MIM_SPACE, edge + sign * top_offsets[k], 0.5)
+            sc.via(bus_left[net], edge + sign * top_offsets[k], "met3", "met4")
+        for k, net in enumerate(bottom_nets):
+            sc.hwire("met2", array_x + pitch, bus_right[net] + 0.2, edge + sign * bottom_offsets[k], 0.4)
+            sc.via(bus_right[net], edge + sign * bottom_offsets[k], "met2", "met4")
+
+    # Dummy ring, both plates on VSS through one metal-4 frame
+    for k in range(columns):
+        mim_unit(sc, array_x + k * pitch, dummy0_y, True)
+        mim_unit(sc, array_x + k * pitch, dummy1_y, True)
+    for y in (row0_y, row1_y):
+        mim_unit(sc, array_x, y, True)
+        mim_unit(sc, array_x + (columns - 1) * pitch, y, True)
+    for x in (array_x, array_x + (columns - 1) * pitch):
+        sc.box("met4", x - 0.5, dummy0_y, x + MIM + 0.5, dummy1_y + MIM)
+    for y in (dummy0_y, dummy1_y):
+        sc.box("met4", array_x - 0.5, y - 0.5, array_right + 0.5, y + MIM + 0.5)
+
+    # Buses
+    top_bus = row1_y + MIM + 0.14 + top_offsets[-1] + 0.25
+    for net in top_nets:
+        sc.vwire("met4", bus_left[net], track[net] - 0.25, top_bus, 0.5)
+        sc.via(bus_left[net], track[net], "met3", "met4")
+        if net.startswith("OTA"):
+            sc.label("met4", net, bus_left[net], track[net] + 2)
+    for net in bottom_nets:
+        sc.vwire("met4", bus_right[net], track[net] - 0.25, row1_y + MIM + 0.14 + bottom_offsets[-1] + 0.25, 0.5)
+        sc.via(bus_right[net], track[net], "met3", "met4")
+        sc.label("met4", net, bus_right[net], track[net] + 2)
+
+    # -----------------------------------------------------------------------
+    # Switches
+    # -----------------------------------------------------------------------
+    # Gate lines below the nfets and above the pfets, so that no phase line
+    # runs between the switches and the array.
+    n_lines = {"PH1D": 1.0, "PH1": 1.6, "PH2": 2.2, "RST": 2.8}
+    p_lines = {"RSTB": 11.2, "PH2B": 11.8, "PH1B": 12.4, "PH1DB": 13.0}
+    row_y = 3.9
+    gates = [  # name, A, B, n gate, p gate, n fingers, p fingers
+        ("STP", "TOPP", "VCMI", "PH1", "PH1B", 1, 1),
+        ("SVP", "TOPP", "OTA_INN", "PH2", "PH2B", 1, 1),
+        ("RIN", "OTA_INP", "OTA_INN", "RST", "RSTB", 1, 1),
+        ("SVN", "TOPN", "OTA_INP", "PH2", "PH2B", 1, 1),
+        ("STN", "TOPN", "VCMI", "PH1", "PH1B", 1, 1),
+        ("ROU", "OTA_OUTP", "OTA_OUTN", "RST", "RSTB", 1, 3),
+        ("SIP", "INP", "DACP", "PH1D", "PH1DB", 2, 6),
+        ("SIN", "INN", "DACN", "PH1D", "PH1DB", 2, 6),
+    ]
+    x = array_x + pitch
+    left_end = right_start = None
+    ends = {}
+    for name, a, b, n_gate_net, p_gate_net, n_fingers, p_fingers in gates:
+        if name == "ROU":
+            left_end = x
+            x = array_x + 4.5 * pitch
+            right_start = x
+        x += 0.9
+        (a_x, a_y), (b_x, b_y), n_gate, p_gate = transmission_gate(sc, x, row_y, n_fingers, p_fingers, 0.15, 0.35)
+        sc.vwire("met1", n_gate[0], n_lines[n_gate_net] - 0.16, n_gate[1], 0.32)
+        sc.via(n_gate[0], n_lines[n_gate_net], "met1", "met2")
+        sc.vwire("met1", p_gate[0], p_gate[1], p_lines[p_gate_net] + 0.16, 0.32)
+        sc.via(p_gate[0], p_lines[p_gate_net], "met1", "met2")
+        for net, (tx, ty) in ((a, (a_x, a_y)), (b, (b_x, b_y))):
+            if net in ("INP", "INN"):
+                sc.label("met2", net, tx, ty)
+                continue
+            sc.via(tx, ty, "met2", "met4")
+            sc.vwire("met4", tx, ty, track[net] + 0.25, 0.5)
+            sc.via(tx, track[net], "met3", "met4")
+            ends.setdefault(net, []).append(tx)
+        x = b_x + 1.0
+    block_right = x
+
+    # Tracks of the bus channel
+    for net in top_nets:
+        sc.hwire("met3", bus_left[net] - 0.25, max(ends[net]) + 0.25, track[net], 0.5)
+    for net in bottom_nets:
+        sc.hwire("met3", min(ends[net]) - 0.25, bus_right[net] + 0.25, track[net], 0.5)
+    sc.hwire("met3", min(ends["VCMI"]) - 0.25, max(ends["VCMI"]) + 0.25, track["VCMI"], 0.5)
+    sc.label("met3", "VCMI", min(ends["VCMI"]), track["VCMI"])
+
+    # Gate lines, supply rails and wells
+    block_left = array_x
+    for lines in (n_lines, p_lines):
+        for net, y in lines.items():
+            sc.hwire("met2", block_left, block_right, y, 0.3)
+            sc.label("met2", net, block_left + 0.2, y)
+    sc.tap_row(block_left, block_right, 0.3, "p")
+    sc.tap_row(block_left, block_right, vdd_rail, "n")
+    sc.box("nwell", block_left - 0.3, row_y + 2 + 1.6 - 0.4, block_right + 0.3, vdd_rail + 0.6)
+    sc.label("met1", "VSS", block_left + 0.3, 0.3)
+    sc.label("met1", "VDD", block_left + 0.3, vdd_rail)
+
+    # Dummy frame to the substrate rail, between the switch groups
+    strap = (left_end + right_start) / 2
+    sc.vwire("met4", strap, 0.3, dummy0_y, 1.0)
+    sc.via(strap, 0.3, "met1", "met4")
+    return sc
+
+
+# ===========================================================================
+# Output
+# ===========================================================================
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell.cell_index())
+    cell.layout.write(path, options)
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sc = draw_sc_integrator1(layout)
+    write(sc, os.path.join(folder, "sc_integrator1.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
