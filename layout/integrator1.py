@@ -130,7 +130,7 @@ class Cell:
         # Source and drain contacts
         count = int((width - 0.12 - CONTACT) / 0.34) + 1
         first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
-        mcount = int((width - CONTACT - 0.12) / 0.36) + 1
+        mcount = int((min((count - 1) * 0.34 + 0.33, width - 0.12) - CONTACT) / 0.36) + 1
         mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
         for column in columns:
             for k in range(count):
@@ -164,6 +164,56 @@ class Cell:
         return columns, gate
 
 
+    def row(self, x, y, kind, width, length, columns, gates, straps, lines, lvt=False):
+        """Fingers with their own gate nets, contacts joined on metal 2.
+
+        columns holds the net of each contact column and gates the net of
+        each finger. A column whose net has a strap height in straps gets a
+        via there; the others are internal nodes of a stack. Each gate pad
+        drops to the metal-2 line of its net at the height in lines.
+        """
+        pitch = max(length + 0.29, PITCH)
+        centres = [x + i * pitch for i in range(len(columns))]
+        self.box("diff", centres[0] - 0.145, y, centres[-1] + 0.145, y + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, centres[0] - 0.27, y - 0.125, centres[-1] + 0.27, y + width + 0.125)
+        if lvt:
+            self.box("lvtn", centres[0] - 0.325, y - 0.18, centres[-1] + 0.325, y + width + 0.18)
+
+        # Source and drain columns
+        count = int((width - 0.12 - CONTACT) / 0.34) + 1
+        first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
+        mcount = int((min((count - 1) * 0.34 + 0.33, width - 0.12) - CONTACT) / 0.36) + 1
+        mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
+        for centre, net in zip(centres, columns):
+            for k in range(count):
+                self.square("licon", centre, first + k * 0.34, CONTACT)
+            self.box("li", centre - 0.085, first - 0.165, centre + 0.085, first + (count - 1) * 0.34 + 0.165)
+            for k in range(mcount):
+                self.square("mcon", centre, mfirst + k * 0.36, CONTACT)
+            top = straps[net] + 0.16 if net in straps else y + width
+            self.box("met1", centre - 0.13, y, centre + 0.13, top)
+            if net in straps:
+                self.via(centre, straps[net], "met1", "met2")
+
+        # Gates, each with its own contact below the diffusion
+        pad = max(length, 0.33)
+        middle = y - 0.415
+        for centre, net in zip(centres, gates):
+            gate = centre + pitch / 2
+            self.box("poly", gate - length / 2, y - 0.58, gate + length / 2, y + width + 0.13)
+            self.box("poly", gate - pad / 2, y - 0.58, gate + pad / 2, y - 0.25)
+            self.square("licon", gate, middle, CONTACT)
+            self.box("li", gate - 0.165, middle - 0.085, gate + 0.165, middle + 0.085)
+            self.square("mcon", gate, middle, CONTACT)
+            self.square("met1", gate, middle, 0.29)
+            self.vwire("met1", gate, lines[net] - 0.16, middle, 0.32)
+            self.via(gate, lines[net], "met1", "met2")
+        self.box("npc", centres[0] + pitch / 2 - 0.185, middle - 0.185,
+                 centres[len(gates) - 1] + pitch / 2 + 0.185, middle + 0.185)
+        return centres[0] - 0.145, centres[-1] + 0.145
+
+
 # ===========================================================================
 # Switched-capacitor array and switches
 # ===========================================================================
@@ -186,24 +236,35 @@ def mim_unit(cell, x, y, dummy):
         cell.box("met4", middle_x - 1.1, middle_y - 1.1, middle_x + 1.1, middle_y + 1.1)
 
 
-def transmission_gate(cell, x, y, n_fingers, p_fingers, n_length, p_length):
+def transmission_gate(cell, x, y, n_fingers, p_fingers, n_length, p_length, width=2):
     """nfet below, pfet above, contact columns shared between them.
 
-    Returns the column centres, the two gate pads and the strap heights.
-    The even columns form terminal A and the odd ones terminal B.
+    The even columns form terminal A and the odd ones terminal B. Returns
+    the ends of both straps and the two gate pads.
     """
-    n_columns, n_gate = cell.mos(x, y, "n", 2, n_length, n_fingers, "below", lvt=True)
-    p_y = y + 2 + 1.6
-    p_columns, p_gate = cell.mos(x, p_y, "p", 2, p_length, p_fingers, "above", lvt=True)
-    strap_a, strap_b = y + 2.5, y + 3.1
+    n_columns, n_gate = cell.mos(x, y, "n", width, n_length, n_fingers, "below", lvt=True)
+    p_y = y + width + 1.6
+    p_columns, p_gate = cell.mos(x, p_y, "p", width, p_length, p_fingers, "above", lvt=True)
+    strap_a, strap_b = y + width + 0.5, y + width + 1.1
     left, right = p_columns[0] - 0.5, p_columns[-1] + 0.5
     cell.hwire("met2", left - 0.25, right, strap_a, 0.3)
     cell.hwire("met2", left, right + 0.25, strap_b, 0.3)
     for i, column in enumerate(p_columns):
         bottom = y if i < len(n_columns) else strap_a - 0.25
-        cell.box("met1", column - 0.13, bottom, column + 0.13, p_y + 2)
+        cell.box("met1", column - 0.13, bottom, column + 0.13, p_y + width)
         cell.via(column, strap_a if i % 2 == 0 else strap_b, "met1", "met2")
     return (left, strap_a), (right, strap_b), n_gate, p_gate
+
+
+def switch(cell, x, y, gate, n_lines, p_lines, width=2):
+    """One transmission gate with its gates dropped to the phase lines."""
+    name, a, b, n_net, p_net, n_fingers, p_fingers = gate
+    end_a, end_b, n_gate, p_gate = transmission_gate(cell, x, y, n_fingers, p_fingers, 0.15, 0.35, width)
+    cell.vwire("met1", n_gate[0], n_lines[n_net] - 0.16, n_gate[1], 0.32)
+    cell.via(n_gate[0], n_lines[n_net], "met1", "met2")
+    cell.vwire("met1", p_gate[0], p_gate[1], p_lines[p_net] + 0.16, 0.32)
+    cell.via(p_gate[0], p_lines[p_net], "met1", "met2")
+    return {a: end_a, b: end_b}, end_b[0] + 1.0
 
 
 def draw_sc_integrator1(layout):
@@ -323,18 +384,13 @@ def draw_sc_integrator1(layout):
     x = array_x + pitch
     left_end = right_start = None
     ends = {}
-    for name, a, b, n_gate_net, p_gate_net, n_fingers, p_fingers in gates:
-        if name == "ROU":
+    for gate in gates:
+        if gate[0] == "ROU":
             left_end = x
             x = array_x + 4.5 * pitch
             right_start = x
-        x += 0.9
-        (a_x, a_y), (b_x, b_y), n_gate, p_gate = transmission_gate(sc, x, row_y, n_fingers, p_fingers, 0.15, 0.35)
-        sc.vwire("met1", n_gate[0], n_lines[n_gate_net] - 0.16, n_gate[1], 0.32)
-        sc.via(n_gate[0], n_lines[n_gate_net], "met1", "met2")
-        sc.vwire("met1", p_gate[0], p_gate[1], p_lines[p_gate_net] + 0.16, 0.32)
-        sc.via(p_gate[0], p_lines[p_gate_net], "met1", "met2")
-        for net, (tx, ty) in ((a, (a_x, a_y)), (b, (b_x, b_y))):
+        ports, x = switch(sc, x + 0.9, row_y, gate, n_lines, p_lines)
+        for net, (tx, ty) in ports.items():
             if net in ("INP", "INN"):
                 sc.label("met2", net, tx, ty)
                 continue
@@ -342,7 +398,6 @@ def draw_sc_integrator1(layout):
             sc.vwire("met4", tx, ty, track[net] + 0.25, 0.5)
             sc.via(tx, track[net], "met3", "met4")
             ends.setdefault(net, []).append(tx)
-        x = b_x + 1.0
     block_right = x
 
     # Tracks of the bus channel
@@ -373,6 +428,208 @@ def draw_sc_integrator1(layout):
 
 
 # ===========================================================================
+# First OTA
+# ===========================================================================
+
+def load_row():
+    """Tail and stacked loads on one diffusion, sharing VDD contacts."""
+    columns, gates = ["VDD", "VDD"], ["VDD"]
+    count = {"P": 1, "N": 1}
+    for unit in ["T", "P", "N", "N", "P", "T", "T", "P", "N", "N", "P", "T"]:
+        if unit == "T":
+            columns += ["TAIL", "VDD"]
+            gates += ["VBP", "VBP"]
+            continue
+        k = count[unit]
+        count[unit] += 2
+        columns += [f"L{unit}{k}A", f"SRC{unit}", f"L{unit}{k + 1}A", "VDD"]
+        gates += ["VBP"] * 4
+    return [(columns + ["VDD"], gates + ["VDD"])]
+
+
+def pair_row(first, second):
+    """Input pair row: dummy, two fingers of first, four of second, two of first, dummy."""
+    drain = {"INP": "FOLDN", "INN": "FOLDP"}
+    columns = ["TAIL", "TAIL", drain[first], "TAIL", drain[second], "TAIL", drain[second],
+               "TAIL", drain[first], "TAIL", "TAIL"]
+    gates = ["TAIL"] + [first] * 2 + [second] * 4 + [first] * 2 + ["TAIL"]
+    return [(columns, gates)]
+
+
+def sink_row(first, second):
+    drain = {"P": "FOLDP", "N": "FOLDN"}
+    columns = ["VSS", "VSS", drain[first], "VSS", drain[second], "VSS", "VSS"]
+    return [(columns, ["VSS", "CMC", "CMC", "CMC", "CMC", "VSS"])]
+
+
+# Rows from the bottom: kind, finger width, length, lvt, islands, gate
+# lines, straps, well. Every net of a line or strap runs on to its bus.
+OTA_ROWS = [
+    ("n", 4, 9, True, sink_row("P", "N"), ["CMC", "VSS"], ["VSS", "FOLDP", "FOLDN"], "sub"),
+    ("n", 4, 9, True, sink_row("N", "P"), ["CMC", "VSS"], ["VSS", "FOLDP", "FOLDN"], "sub"),
+    ("n", 4, 1, False, [(["FOLDP", "OUTP", "FOLDP"], ["VCN"] * 2), (["FOLDN", "OUTN", "FOLDN"], ["VCN"] * 2)],
+     ["VCN"], ["FOLDP", "OUTP", "FOLDN", "OUTN"], "sub"),
+    ("p", 4, 1, False, load_row(), ["VBP", "VDD"], ["VDD", "TAIL", "SRCP", "SRCN"], "VDD"),
+    ("p", 4, 1, True, [(["SRCP", "OUTP", "SRCP", "OUTP", "SRCP"], ["VCP"] * 4),
+                       (["SRCN", "OUTN", "SRCN", "OUTN", "SRCN"], ["VCP"] * 4)],
+     ["VCP"], ["SRCP", "OUTP", "SRCN", "OUTN"], "VDD"),
+    ("p", 10, 0.5, True, pair_row("INP", "INN"), ["INP", "INN", "TAIL"], ["TAIL", "FOLDP", "FOLDN"], "TAIL"),
+    ("p", 10, 0.5, True, pair_row("INN", "INP"), ["INP", "INN", "TAIL"], ["TAIL", "FOLDP", "FOLDN"], "TAIL"),
+]
+
+OTA_BUSES = ["INP", "INN", "TAIL", "FOLDP", "FOLDN", "SRCP", "SRCN", "OUTP", "OUTN", "CMC",
+             "VCN", "VBP", "VCP", "VDD", "VSS", "CMX", "VCMO", "VREF", "PH1", "PH1B", "PH2", "PH2B"]
+
+CMFB_SWITCHES = [
+    ("S1A", "OUTP", "RFP", "PH1", "PH1B", 1, 1),
+    ("S1B", "CMX", "RBP", "PH1", "PH1B", 1, 1),
+    ("S1C", "OUTN", "RFN", "PH1", "PH1B", 1, 1),
+    ("S1D", "CMX", "RBN", "PH1", "PH1B", 1, 1),
+    ("S2A", "VCMO", "RFP", "PH2", "PH2B", 1, 1),
+    ("S2B", "VREF", "RBP", "PH2", "PH2B", 1, 1),
+    ("S2C", "VCMO", "RFN", "PH2", "PH2B", 1, 1),
+    ("S2D", "VREF", "RBN", "PH2", "PH2B", 1, 1),
+]
+
+# Capacitors: top plate, bottom plate, side
+CMFB_CAPACITORS = [("OUTP", "CMX", 8.0), ("OUTN", "CMX", 8.0), ("RFP", "RBP", MIM), ("RFN", "RBN", MIM)]
+PORTS_OTA1 = ["INP", "INN", "OUTP", "OUTN", "CMX", "CMC", "VCMO", "VBP", "VCP", "VCN", "VREF",
+              "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS"]
+
+
+def draw_ota1(layout):
+    ota = Cell(layout, "ota1")
+    left = 1.0
+    wires = {}      # net: [(layer, y, x from)]
+
+    # -----------------------------------------------------------------------
+    # Amplifier rows
+    # -----------------------------------------------------------------------
+    y = 0.3
+    wells = {}
+    right = left
+    previous = "sub"
+    for kind, width, length, lvt, islands, line_nets, strap_nets, well in OTA_ROWS:
+        if well != previous:
+            # New well 1.27 um from the last one
+            y += 2.0
+            wells[well] = [y - 0.6, None]
+            previous = well
+
+        # Tap rail of the row, within 15 um of every device (LU.2, LU.3)
+        row_right = left + sum((len(columns) - 1) * max(length + 0.29, PITCH) + 1.29 for columns, _ in islands)
+        ota.tap_row(left - 0.5, row_right - 1.0, y, "p" if kind == "n" else "n")
+        wires.setdefault("VSS" if well == "sub" else well, []).append(("met1", y, left - 0.5))
+        y += 0.9
+        lines = {net: y + 0.6 * k for k, net in enumerate(line_nets)}
+        diff_y = y + 0.6 * (len(line_nets) - 1) + 0.9
+        straps = {net: diff_y + width + 0.5 + 0.6 * k for k, net in enumerate(strap_nets)}
+        x = left
+        for columns, gates in islands:
+            _, end = ota.row(x, diff_y, kind, width, length, columns, gates, straps, lines, lvt)
+            x = end + 1.0
+        right = max(right, x)
+        for net, height in list(lines.items()) + list(straps.items()):
+            wires.setdefault(net, []).append(("met2", height, left - 0.3))
+        y = diff_y + width + 0.5 + 0.6 * len(strap_nets)
+        if well in wells:
+            wells[well][1] = y - 0.2
+    amplifier_top = y
+    for well, (bottom, top) in wells.items():
+        ota.box("nwell", left - 1.0, bottom, right + 0.3, top)
+
+    # -----------------------------------------------------------------------
+    # Buses
+    # -----------------------------------------------------------------------
+    bus = {net: right + 1.0 + 0.9 * k for k, net in enumerate(OTA_BUSES)}
+
+    # -----------------------------------------------------------------------
+    # Common-mode feedback, right of the buses
+    # -----------------------------------------------------------------------
+    # Above the amplifier's wires, so that its lines reach their buses
+    # without crossing them.
+    base = max(bus.values()) + 2.0
+    floor = amplifier_top + 1.0
+    n_lines = {"PH1": floor + 1.2, "PH2": floor + 1.8}
+    p_lines = {"PH2B": floor + 7.4, "PH1B": floor + 8.0}
+    x = base
+    ends = {}
+    for gate in CMFB_SWITCHES:
+        ports, x = switch(ota, x + 0.9, floor + 2.9, gate, n_lines, p_lines, width=1)
+        for net, end in ports.items():
+            ends.setdefault(net, []).append(end)
+    cmfb_right = x
+    ota.tap_row(base - 0.5, cmfb_right, floor + 0.3, "p")
+    rail = floor + 9.4
+    ota.tap_row(base - 0.5, cmfb_right, rail, "n")
+    ota.box("nwell", base - 1.0, floor + 2.9 + 1 + 1.2, cmfb_right + 0.3, rail + 0.6)
+    for net, height in list(n_lines.items()) + list(p_lines.items()):
+        ota.hwire("met2", bus[net] - 0.2, cmfb_right, height, 0.3)
+        ota.via(bus[net], height, "met2", "met3")
+    for net, height in (("VSS", floor + 0.3), ("VDD", rail)):
+        ota.hwire("met1", bus[net] - 0.2, base, height, 0.4)
+        ota.via(bus[net], height, "met1", "met3")
+
+    # Tracks above the switches, reached by metal-3 risers
+    track_nets = ["OUTP", "OUTN", "CMX", "VCMO", "VREF", "RFP", "RBP", "RFN", "RBN"]
+    track = {net: rail + 1.0 + 0.6 * k for k, net in enumerate(track_nets)}
+    span = {net: [bus[net]] if net in bus else [] for net in track_nets}
+    for net, points in ends.items():
+        for tx, ty in points:
+            ota.via(tx, ty, "met2", "met3")
+            ota.vwire("met3", tx, ty, track[net], 0.5)
+            ota.via(tx, track[net], "met2", "met3")
+            span[net].append(tx)
+
+    # Capacitors right of the switches, plates dropped to the tracks
+    x = cmfb_right + 2.0
+    floor = max(track.values()) + 1.6
+    for top, bottom, side in CMFB_CAPACITORS:
+        ota.box("capm", x, floor, x + side, floor + side)
+        ota.box("met3", x - 0.14, floor - 0.14, x + side + 0.14, floor + side + 0.14)
+        ota.square("via3", x + side / 2, floor + side / 2, 0.2)
+        ota.square("via3", x + side / 2 + 0.4, floor + side / 2, 0.2)
+        ota.box("met4", x + side / 2 - 0.35, floor + side / 2 - 0.3, x + side / 2 + 0.75, floor + side / 2 + 0.3)
+        stub = x + side / 2 - 1.2
+        ota.vwire("met4", stub + 0.0, track[top], floor + side / 2 + 0.25, 0.5)
+        ota.hwire("met4", stub - 0.25, x + side / 2, floor + side / 2, 0.5)
+        ota.via(stub, track[top], "met2", "met4")
+        stub = x + side / 2 + 1.2
+        ota.vwire("met3", stub, track[bottom], floor, 0.5)
+        ota.via(stub, track[bottom], "met2", "met3")
+        span[top].append(x + side / 2 - 1.2)
+        span[bottom].append(stub)
+        x += side + 3.0
+    for net in track_nets:
+        ota.hwire("met2", min(span[net]) - 0.2, max(span[net]) + 0.2, track[net], 0.4)
+        if net in bus:
+            ota.via(bus[net], track[net], "met2", "met3")
+            wires.setdefault(net, [])
+
+    # -----------------------------------------------------------------------
+    # Amplifier wires to their buses
+    # -----------------------------------------------------------------------
+    extent = {net: [track[net]] if net in track else [] for net in bus}
+    extent["VSS"] += [n_lines["PH1"] - 0.9]
+    extent["VDD"] += [rail]
+    for net in n_lines:
+        extent[net] += [n_lines[net]]
+    for net in p_lines:
+        extent[net] += [p_lines[net]]
+    for net, items in wires.items():
+        for layer, height, start in items:
+            width = 0.4 if layer == "met1" else 0.3
+            ota.hwire(layer, start, bus[net] + 0.2, height, width)
+            ota.via(bus[net], height, layer, "met3")
+            extent[net].append(height)
+    for net, heights in extent.items():
+        ota.vwire("met3", bus[net], min(heights) - 0.25, max(heights) + 0.25, 0.5)
+        if net in PORTS_OTA1:
+            ota.label("met3", net, bus[net], (min(heights) + max(heights)) / 2)
+    return ota
+
+
+# ===========================================================================
 # Output
 # ===========================================================================
 
@@ -388,6 +645,8 @@ def main(folder):
     layout.dbu = 0.001
     sc = draw_sc_integrator1(layout)
     write(sc, os.path.join(folder, "sc_integrator1.gds"))
+    ota = draw_ota1(layout)
+    write(ota, os.path.join(folder, "ota1.gds"))
 
 
 if __name__ == "__main__":
