@@ -358,8 +358,9 @@ def draw_sc_integrator1(layout):
         sc.via(bus_left[net], track[net], "met3", "met4")
         if net.startswith("OTA"):
             sc.label("met4", net, bus_left[net], track[net] + 2)
+    right_bus = row1_y + MIM + 0.14 + bottom_offsets[-1] + 0.25
     for net in bottom_nets:
-        sc.vwire("met4", bus_right[net], track[net] - 0.25, row1_y + MIM + 0.14 + bottom_offsets[-1] + 0.25, 0.5)
+        sc.vwire("met4", bus_right[net], track[net] - 0.25, right_bus, 0.5)
         sc.via(bus_right[net], track[net], "met3", "met4")
         sc.label("met4", net, bus_right[net], track[net] + 2)
 
@@ -384,6 +385,7 @@ def draw_sc_integrator1(layout):
     x = array_x + pitch
     left_end = right_start = None
     ends = {}
+    inputs = {}
     for gate in gates:
         if gate[0] == "ROU":
             left_end = x
@@ -393,6 +395,7 @@ def draw_sc_integrator1(layout):
         for net, (tx, ty) in ports.items():
             if net in ("INP", "INN"):
                 sc.label("met2", net, tx, ty)
+                inputs[net] = (tx, ty)
                 continue
             sc.via(tx, ty, "met2", "met4")
             sc.vwire("met4", tx, ty, track[net] + 0.25, 0.5)
@@ -407,6 +410,7 @@ def draw_sc_integrator1(layout):
         sc.hwire("met3", min(ends[net]) - 0.25, bus_right[net] + 0.25, track[net], 0.5)
     sc.hwire("met3", min(ends["VCMI"]) - 0.25, max(ends["VCMI"]) + 0.25, track["VCMI"], 0.5)
     sc.label("met3", "VCMI", min(ends["VCMI"]), track["VCMI"])
+    vcmi = (min(ends["VCMI"]), track["VCMI"])
 
     # Gate lines, supply rails and wells
     block_left = array_x
@@ -424,6 +428,9 @@ def draw_sc_integrator1(layout):
     strap = (left_end + right_start) / 2
     sc.vwire("met4", strap, 0.3, dummy0_y, 1.0)
     sc.via(strap, 0.3, "met1", "met4")
+    sc.pins = {"left": bus_left, "right": bus_right, "top": top_bus, "right_top": right_bus,
+               "lines": {**n_lines, **p_lines, "VSS": 0.3, "VDD": vdd_rail}, "block": block_left,
+               "inputs": inputs, "vcmi": vcmi}
     return sc
 
 
@@ -507,6 +514,7 @@ def draw_ota1(layout):
     # -----------------------------------------------------------------------
     y = 0.3
     wells = {}
+    rails = {}
     right = left
     previous = "sub"
     for kind, width, length, lvt, islands, line_nets, strap_nets, well in OTA_ROWS:
@@ -520,6 +528,7 @@ def draw_ota1(layout):
         row_right = left + sum((len(columns) - 1) * max(length + 0.29, PITCH) + 1.29 for columns, _ in islands)
         ota.tap_row(left - 0.5, row_right - 1.0, y, "p" if kind == "n" else "n")
         wires.setdefault("VSS" if well == "sub" else well, []).append(("met1", y, left - 0.5))
+        rails.setdefault("VSS" if well == "sub" else well, y)
         y += 0.9
         lines = {net: y + 0.6 * k for k, net in enumerate(line_nets)}
         diff_y = y + 0.6 * (len(line_nets) - 1) + 0.9
@@ -626,7 +635,88 @@ def draw_ota1(layout):
         ota.vwire("met3", bus[net], min(heights) - 0.25, max(heights) + 0.25, 0.5)
         if net in PORTS_OTA1:
             ota.label("met3", net, bus[net], (min(heights) + max(heights)) / 2)
+    ota.pins = {"bus": bus, "extent": {net: (min(h), max(h)) for net, h in extent.items()},
+                "lines": {**n_lines, **p_lines}, "rails": rails, "cmx": track["CMX"]}
     return ota
+
+
+# ===========================================================================
+# Assembly
+# ===========================================================================
+
+def draw_integrator1(layout, sc, ota):
+    top = Cell(layout, "integrator1")
+    top.place(sc, 0, 0)
+    lift = 88.0
+    top.place(ota, 0, lift)
+    bus = {net: x for net, x in ota.pins["bus"].items()}
+    extent = {net: (low + lift, high + lift) for net, (low, high) in ota.pins["extent"].items()}
+
+    # -----------------------------------------------------------------------
+    # Summing nodes, metal 4 up the left side
+    # -----------------------------------------------------------------------
+    # The SUMN run turns above the SUMP run, so that neither crosses the
+    # other.
+    for sc_net, ota_net, height in (("OTA_INP", "INP", extent["INP"][0]),
+                                    ("OTA_INN", "INN", extent["INN"][1])):
+        x = sc.pins["left"][sc_net]
+        top.vwire("met4", x, sc.pins["top"] - 0.5, height + 0.25, 0.5)
+        top.hwire("met4", x - 0.25, bus[ota_net] + 0.25, height, 0.5)
+        top.via(bus[ota_net], height, "met3", "met4")
+
+    # -----------------------------------------------------------------------
+    # Outputs, metal 4 up the right side
+    # -----------------------------------------------------------------------
+    for sc_net, ota_net in (("OTA_OUTP", "OUTP"), ("OTA_OUTN", "OUTN")):
+        x = sc.pins["right"][sc_net]
+        height = extent[ota_net][0]
+        top.vwire("met4", x, sc.pins["right_top"] - 0.5, height + 0.25, 0.5)
+        top.hwire("met4", bus[ota_net] - 0.25, x + 0.25, height, 0.5)
+        top.via(bus[ota_net], height, "met3", "met4")
+        top.label("met4", ota_net, x, height - 2.0)
+
+    # -----------------------------------------------------------------------
+    # Phases and supplies, metal 3 up the far left
+    # -----------------------------------------------------------------------
+    risers = [("VSS", "met1", ota.pins["rails"]["VSS"]), ("PH1", "met2", ota.pins["lines"]["PH1"]),
+              ("PH2", "met2", ota.pins["lines"]["PH2"]), ("PH2B", "met2", ota.pins["lines"]["PH2B"]),
+              ("PH1B", "met2", ota.pins["lines"]["PH1B"]), ("VDD", "met1", ota.pins["rails"]["VDD"])]
+    for k, (net, layer, height) in enumerate(risers):
+        x = -1.0 - k
+        low = sc.pins["lines"][net]
+        width = 0.4 if layer == "met1" else 0.3
+        top.hwire(layer, x - 0.2, sc.pins["block"] + 0.3, low, width)
+        top.via(x, low, layer, "met3")
+        top.vwire("met3", x, low, height + lift, 0.5)
+        top.via(x, height + lift, layer, "met3")
+        end = 0.6 if layer == "met1" else bus[net]
+        top.hwire(layer, x - 0.2, end, height + lift, width)
+        top.label("met3", net, x, low + 1.0)
+
+    # -----------------------------------------------------------------------
+    # Common-mode strap
+    # -----------------------------------------------------------------------
+    # CMX, the feedback output, drives the sink gates CMC here, outside the
+    # OTA, so that the loop bench can open the loop between the two pins.
+    height = ota.pins["cmx"] + lift
+    top.vwire("met3", bus["CMC"], extent["CMC"][1], height + 0.25, 0.5)
+    top.via(bus["CMC"], height, "met3", "met4")
+    top.hwire("met4", bus["CMC"] - 0.25, bus["CMX"] + 0.25, height, 0.5)
+    top.via(bus["CMX"], height, "met3", "met4")
+
+    # -----------------------------------------------------------------------
+    # Ports of the sub-cells that are ports here
+    # -----------------------------------------------------------------------
+    for net in ("VCMO", "VBP", "VCP", "VCN", "VREF"):
+        top.label("met3", net, bus[net], sum(extent[net]) / 2)
+    for net in ("DACP", "DACN"):
+        top.label("met4", net, sc.pins["right"][net], sc.pins["right_top"] - 3.0)
+    for net in ("PH1D", "PH1DB", "RST", "RSTB"):
+        top.label("met2", net, sc.pins["block"] + 0.2, sc.pins["lines"][net])
+    for net, (x, y) in sc.pins["inputs"].items():
+        top.label("met2", net, x, y)
+    top.label("met3", "VCMI", *sc.pins["vcmi"])
+    return top
 
 
 # ===========================================================================
@@ -647,6 +737,8 @@ def main(folder):
     write(sc, os.path.join(folder, "sc_integrator1.gds"))
     ota = draw_ota1(layout)
     write(ota, os.path.join(folder, "ota1.gds"))
+    top = draw_integrator1(layout, sc, ota)
+    write(top, os.path.join(folder, "integrator1.gds"))
 
 
 if __name__ == "__main__":
