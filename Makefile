@@ -10,7 +10,7 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms clean
+.PHONY: all run test signoff histograms layout layout-picture clean
 
 all: netlist
 
@@ -42,6 +42,20 @@ signoff: $(VENV)/.done netlist
 # Integrator output histograms from the last typical run of `make run`
 histograms: $(VENV)/.done
 	$(PYTHON) doc/plots/histograms.py build/signoff/agrelta.sim.modulator/spec/modulator/tt doc/integrator_histograms.png
+
+# ---------------------------------------------------------------------------
+# Drawn first integrator
+# ---------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/ota1.gds build/layout/sc_integrator1.gds build/layout/integrator1.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/integrator1.py
+	$(PYTHON_EXE) layout/integrator1.py build/layout
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/integrator1.gds doc/integrator1_layout.png
 
 clean:
 	rm -rf build

@@ -305,14 +305,14 @@ def draw_sc_integrator1(layout):
     # -----------------------------------------------------------------------
     # Capacitor units
     # -----------------------------------------------------------------------
-    # Each row holds two units of each kind, mirrored about the centre, and
-    # the second row is the first one reversed, so that Cs1 and Ci1 share a
-    # centroid on each side.
-    order = ["CSP", "CIP", "CSN", "CIN", "CIN", "CSN", "CIP", "CSP"]
+    # Each row holds two units of each kind, mirrored about its centre, and
+    # the second row is the first one rotated by four places, so that Cs1
+    # and Ci1 share a centroid on each side.
+    rows = [(row0_y, ["CSP", "CIP", "CSN", "CIN", "CIN", "CSN", "CIP", "CSP"], True),
+            (row1_y, ["CIN", "CSN", "CIP", "CSP", "CSP", "CIP", "CSN", "CIN"], False)]
     nets = {"CSP": ("TOPP", "DACP"), "CSN": ("TOPN", "DACN"),
             "CIP": ("OTA_INN", "OTA_OUTP"), "CIN": ("OTA_INP", "OTA_OUTN")}
-    for row, (y, kinds, downward) in enumerate([(row0_y, order, True),
-                                                (row1_y, order[4:] + order[:4], False)]):
+    for y, kinds, downward in rows:
         edge = y - 0.14 if downward else y + MIM + 0.14
         sign = -1 if downward else 1
         for k, kind in enumerate(kinds):
