@@ -36,7 +36,8 @@ run: $(VENV)/.done netlist
 test: $(VENV)/.done netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/.done netlist
+signoff: $(VENV)/.done netlist layout
+	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # Integrator output histograms from the last typical run of `make run`
