@@ -277,7 +277,11 @@ def draw_sc_integrator1(layout):
     # Rows from the bottom: switches, bus channel, dummy row, channel 0,
     # unit rows 0 and 1, channel 1, dummy row. Left buses carry the top
     # plates, right buses the bottom plates.
-    top_nets = ["TOPP", "TOPN", "OTA_INN", "OTA_INP"]
+
+    # The two summing nodes are kept at the outer tracks and buses, each
+    # beside the top plate that joins it on phase 2, so that they do not
+    # couple to each other along the array.
+    top_nets = ["OTA_INN", "TOPP", "TOPN", "OTA_INP"]
     bottom_nets = ["DACP", "DACN", "OTA_OUTP", "OTA_OUTN"]
     columns = 10
     array_x = 6.0
