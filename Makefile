@@ -30,7 +30,7 @@ $(VENV)/.done: requirements.txt
 # Main job and tests
 # ---------------------------------------------------------------------------
 # run: whole modulator at typical, both modes, +-0.5 V; prints the converted values
-run: $(VENV)/.done netlist
+run: $(VENV)/.done netlist layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 test: $(VENV)/.done netlist
