@@ -10,7 +10,7 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms ladder-mismatch startup-stuck clean
+.PHONY: all run test signoff histograms layout layout-picture ladder-mismatch startup-stuck clean
 
 all: netlist
 
@@ -30,18 +30,33 @@ $(VENV)/.done: requirements.txt
 # Main job and tests
 # ---------------------------------------------------------------------------
 # run: whole modulator at typical, both modes, +-0.5 V; prints the converted values
-run: $(VENV)/.done netlist
+run: $(VENV)/.done netlist layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 test: $(VENV)/.done netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/.done netlist
+signoff: $(VENV)/.done netlist layout
+	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # Integrator output histograms from the last typical run of `make run`
 histograms: $(VENV)/.done
 	$(PYTHON) doc/plots/histograms.py build/signoff/agrelta.sim.modulator/spec/modulator/tt doc/integrator_histograms.png
+
+# ---------------------------------------------------------------------------
+# Drawn first integrator
+# ---------------------------------------------------------------------------
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_GDS := build/layout/ota1.gds build/layout/sc_integrator1.gds build/layout/integrator1.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/integrator1.py
+	$(PYTHON_EXE) layout/integrator1.py build/layout
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/integrator1.gds doc/integrator1_layout.png
 
 # Ladder DAC level and threshold errors over 40 fixed-seed samples at slow_cold
 ladder-mismatch: $(VENV)/.done
@@ -52,6 +67,7 @@ startup-stuck: $(VENV)/.done
 	rm -rf build/stuck && mkdir -p build/stuck
 	git archive HEAD | tar -x -C build/stuck
 	cd build/stuck && patch -p1 < tests/cases/startup_stuck_integrators.patch
+	$(MAKE) -C build/stuck layout
 	cd build/stuck && $(SIGNOFF) sim signoff/agrelta.toml startup --corner tt --samples 0
 
 clean:

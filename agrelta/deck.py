@@ -6,7 +6,7 @@ import os
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARENTS = ["integrator1", "integrator2", "quantizer", "agrelta"]
+PARENTS = ["integrator2", "quantizer", "agrelta"]
 MODES = {"fast": 3.2e6, "low_power": 0.8e6}
 
 # The print step also caps the time step. With a 3 ns cap and nothing else,
