@@ -151,3 +151,89 @@ README. Every figure in it comes from the schematic.
        and DRC, LVS and extraction run on it.
      - analog configuration of integrator1.
      - not built; listed in signoff/pending
+
+2. Review of the first landing
+------------------------------
+
+The first landing, the whole modulator on transistors with every schematic
+row met at tt, slow_cold and fast_hot, was reviewed by reading its netlists
+and benches, by short ngspice runs between the blocks, and by a .noise run
+of the first OTA. Six more findings came out of it. They are numbered on
+from the plan review. The state column names the run that shows it. Figures
+from ``signoff sim`` name the corner, and the README gives those of the
+clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - State
+   * - 14
+     - The comparators' precharge kicks ladder taps 12 and 16, which are
+       also DAC taps, 0.1 ns to 0.2 ns before PH2 falls while Cs1 holds its
+       DAC charge. Codes 3 and 4 moved by 0.6 mV at tt and 2.4 mV at
+       slow_cold, which no bench at +-0.5 V sees.
+     - fatal
+     - A differential-difference preamplifier ahead of each StrongARM, and
+       a separate threshold string for the comparator references, so that
+       the ladder carries only the DAC taps.
+     - dac_levels bench at each corner.
+     - see section 3
+   * - 15
+     - The first OTA had 58 uV rms (fast) and 75 uV rms (low power) of
+       in-band input noise at tt, 96 % flicker noise of the folding sinks,
+       against 17 uV rms.
+     - high
+     - Sinks of four 4/9 um lvt units a side, stacked PMOS loads, VCN
+       raised, CMFB refresh reference from a sink replica (design notes 11
+       to 13).
+     - ota1_noise in both modes at each corner and at the crossings.
+     - 10.6 to 12.9 uV rms at tt, slow_cold and fast_hot on the schematic,
+       11.7 / 10.8 uV rms at tt with the extracted ota1 and sc_integrator1,
+       at most 15.3 uV rms at the crossings (doc/crossings.rst)
+   * - 16
+     - The extracted first integrator could not be measured: loops broken
+       inside cells, a listed cell defined again from its schematic, and a
+       bench probing nets inside ota1.
+     - high
+     - ota1, sc_integrator1 and the integrator1 assembly drawn by
+       layout/integrator1.py and listed with their layouts. Loops are
+       broken on pins (CMX to CMC, ota1 to sc_integrator1), no deck
+       includes spice/integrator1.spice, and benches read pins only.
+     - signoff/integrator1.toml (DRC, LVS, extraction, its gain row and
+       layout fault); every ota1 row and the conversion rows in
+       signoff/agrelta.toml.
+     - SIGNOFF PASS of signoff/integrator1.toml in design runs; the
+       README gives the CI run
+   * - 17
+     - Trip points at 1.22 times nominal (tt) to 1.47 times (slow_cold) and
+       a worst comparator offset of 20.8 mV put v2 near 0.59 V in a
+       whole-circuit run at slow_cold.
+     - high
+     - The preamplifiers of finding 14 and a threshold string whose step is
+       matched to the loaded summer gain.
+     - quantizer bench at each corner and at the crossings; v1 and v2
+       peaks of every whole-circuit run.
+     - see section 3
+   * - 18
+     - The start-up bench ran fast mode only, ramped RST_N with VDD, and
+       passed a loop with its integrators stuck.
+     - medium
+     - Each mode its own run, RST_N held low through the ramp, and the
+       DAC-mean and v1 activity conditions (design note 10).
+     - startup bench at each corner; make startup-stuck.
+     - stuck loop 33 clocks (fails), working loop 6 clocks at tt with the
+       extracted first integrator, design note 10
+   * - 19
+     - CI took 56 minutes and 394 CPU minutes, and the modulator command
+       oversubscribes the cores.
+     - medium
+     - trtol 10 in the whole-circuit runs, each start-up mode its own run,
+       time-outs from measured wall times.
+     - doc/cpu_time.rst and the CI run.
+     - trtol 10 compared at tt only; the 30-minute aim is unmet
