@@ -228,7 +228,7 @@ clean-clone CI run.
        DAC-mean and v1 activity conditions (design note 10).
      - startup bench at each corner; make startup-stuck.
      - stuck loop 33 clocks (fails), working loop 6 clocks at tt with the
-       extracted first integrator, design note 10
+       new first OTA on the schematic, design note 10
    * - 19
      - CI took 56 minutes and 394 CPU minutes, and the modulator command
        oversubscribes the cores.
