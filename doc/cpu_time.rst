@@ -124,3 +124,10 @@ what the conversion and agreement rows read, and peaks within 48 mV, well
 inside the +-0.4 V swing. The setting was taken on that ground. The
 comparison was run at tt only. It has not been run at slow_cold and
 fast_hot, which signoff/pending records.
+
+The same comparison at slow_cold (commit 228eab1, the new first OTA on the
+schematic with the comparators of the first landing, eight runs at a time)
+gave windowed values within 0.14 mV of each other, v1 peaks within 6 mV and
+v2 peaks within 42 mV, with 46 to 66 of 160 codes differing. There the
+setting of 10 ran only 1.04 to 1.17 times faster (1265 s to 1443 s against
+1450 s to 1502 s of CPU), under a load of about ten runs on the 8 cores.
