@@ -26,18 +26,48 @@ Rclock          clock_src   clk 100
 
 Xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe vdd_clock 0 clock_gen
 
-* Phase lines and complements, 0.3 pF each
-Cph1            ph1         0   0.3p
-Cph1b           ph1b        0   0.3p
-Cph1d           ph1d        0   0.3p
-Cph1db          ph1db       0   0.3p
-Cph2            ph2         0   0.3p
-Cph2b           ph2b        0   0.3p
-Cph2d           ph2d        0   0.3p
-Cph2db          ph2db       0   0.3p
+* ---------------------------------------------------------------------------
+* Real loads
+* ---------------------------------------------------------------------------
+* The quantizer (summer and seven comparators on STROBE), both integrators
+* with their OTAs and the DAC switches hang on the phases, with their signal
+* pins at rest.
 
-* Seven StrongARM clock inputs and wiring
-Cstrobe         strobe      0   0.1p
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/quantizer.spice
+
+Vcm_source      cm          0   {vdd / 2}
+Vreset          rst         0   0
+Vreset_b        rstb        0   {vdd}
+Vbias_supply    bias_source 0   {vdd}
+Ibias           bias_source ibias 10u
+
+Xrefgen vcmo vcmi vdd_logic 0 refgen
+Xbias   ibias 0 vbp vcp vcn vbn vdd_logic 0 bias
+Xladder tap28 tap0 tap4 tap8 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap20 tap24 0 ladder
+Vtop            tap28       0   {vdd / 2 + 0.5}
+Vbottom         tap0        0   {vdd / 2 - 0.5}
+
+Xint1  cm cm dacp dacn vcmi vcmo v1p v1n vbp vcp vcn vbn
++      ph1 ph1b ph1d ph1db ph2 ph2b rst rstb vdd_logic 0 integrator1
+Xint2  v1p v1n vcmi vcmo v2p v2n vbp vcp vcn vbn
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb vdd_logic 0 integrator2
+Xquant cm cm v1p v1n v2p v2n vcmo tap11 tap12 tap13 tap14 tap15 tap16 tap17 vbn strobe
++      q1 q2 q3 q4 q5 q6 q7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd_logic 0 quantizer
+Xdac   tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 sel0 sel1 sel2 sel3 sel4 sel5
++      sel6 sel7 ph2d dacp dacn vdd_logic 0 dac_switches
+
+* Phase wiring across the core, wire load estimate
+Cw_ph1          ph1         0   50f
+Cw_ph1b         ph1b        0   50f
+Cw_ph1d         ph1d        0   50f
+Cw_ph1db        ph1db       0   50f
+Cw_ph2          ph2         0   50f
+Cw_ph2b         ph2b        0   50f
+Cw_ph2d         ph2d        0   50f
+Cw_ph2db        ph2db       0   50f
+Cw_strobe       strobe      0   30f
 
 * ---------------------------------------------------------------------------
 * Tap decoder on the SR latch outputs
@@ -65,24 +95,6 @@ Vreset          rst_n       0   PWL(0 0 100n 0 101n {vdd})
 
 Xdecoder t1 t2 t3 t4 t5 t6 t7 clk rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +        dout0 dout1 dout2 vdd_logic 0 tap_decoder
-
-* DAC gating NANDs, one per side and tap, with PH2D on the other input
-Xgate_p0 sel0 ph2d 0 0 vdd_logic vdd_logic en_p0 sky130_fd_sc_hd__nand2_1
-Xgate_n0 sel0 ph2d 0 0 vdd_logic vdd_logic en_n0 sky130_fd_sc_hd__nand2_1
-Xgate_p1 sel1 ph2d 0 0 vdd_logic vdd_logic en_p1 sky130_fd_sc_hd__nand2_1
-Xgate_n1 sel1 ph2d 0 0 vdd_logic vdd_logic en_n1 sky130_fd_sc_hd__nand2_1
-Xgate_p2 sel2 ph2d 0 0 vdd_logic vdd_logic en_p2 sky130_fd_sc_hd__nand2_1
-Xgate_n2 sel2 ph2d 0 0 vdd_logic vdd_logic en_n2 sky130_fd_sc_hd__nand2_1
-Xgate_p3 sel3 ph2d 0 0 vdd_logic vdd_logic en_p3 sky130_fd_sc_hd__nand2_1
-Xgate_n3 sel3 ph2d 0 0 vdd_logic vdd_logic en_n3 sky130_fd_sc_hd__nand2_1
-Xgate_p4 sel4 ph2d 0 0 vdd_logic vdd_logic en_p4 sky130_fd_sc_hd__nand2_1
-Xgate_n4 sel4 ph2d 0 0 vdd_logic vdd_logic en_n4 sky130_fd_sc_hd__nand2_1
-Xgate_p5 sel5 ph2d 0 0 vdd_logic vdd_logic en_p5 sky130_fd_sc_hd__nand2_1
-Xgate_n5 sel5 ph2d 0 0 vdd_logic vdd_logic en_n5 sky130_fd_sc_hd__nand2_1
-Xgate_p6 sel6 ph2d 0 0 vdd_logic vdd_logic en_p6 sky130_fd_sc_hd__nand2_1
-Xgate_n6 sel6 ph2d 0 0 vdd_logic vdd_logic en_n6 sky130_fd_sc_hd__nand2_1
-Xgate_p7 sel7 ph2d 0 0 vdd_logic vdd_logic en_p7 sky130_fd_sc_hd__nand2_1
-Xgate_n7 sel7 ph2d 0 0 vdd_logic vdd_logic en_n7 sky130_fd_sc_hd__nand2_1
 
 * Select wiring to the DAC, wire load estimate
 Cw_sel0         sel0        0   5f
@@ -209,6 +221,17 @@ end
 let strobe_to_ph2d = ph2d_rise - strobe_rise
 let strobe_to_ph1d = ph1d_fall - strobe_rise
 
+* Edges that act on the charge of Cs1. The input is kept when PH1 falls and
+* the DAC charge when PH2 falls. PH2D's fall starts the summer's input plates
+* tracking on the input nodes and must lead the next PH1 fall by 8.3 time
+* constants of the input node. The precharge at STROBE's fall leads the PH2
+* fall by far less than 8.3 time constants of a DAC tap, so its effect is
+* measured directly by the dac_levels bench. STROBE's rise comes after the
+* PH1 fall and cannot reach the input charge.
+let input_lead   = ph1_fall + period - ph2d_fall
+let dac_lead     = ph2_fall - strobe_fall
+let strobe_after = strobe_rise - ph1_fall
+
 * ---------------------------------------------------------------------------
 * Supply current over two cycles
 * ---------------------------------------------------------------------------
@@ -287,6 +310,9 @@ let gap_rise_ns       = gap_rise*1e9
 let gap_fall_ns       = gap_fall*1e9
 let strobe_to_ph2d_ns = strobe_to_ph2d*1e9
 let strobe_to_ph1d_ns = strobe_to_ph1d*1e9
+let input_lead_ns     = input_lead*1e9
+let dac_lead_ns       = dac_lead*1e9
+let strobe_after_ns   = strobe_after*1e9
 let decoder_delay_ns  = decoder_delay*1e9
 
 echo "gap_ns = $&gap_ns"
@@ -294,6 +320,9 @@ echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "strobe_to_ph2d_ns = $&strobe_to_ph2d_ns"
 echo "strobe_to_ph1d_ns = $&strobe_to_ph1d_ns"
+echo "input_lead_ns = $&input_lead_ns"
+echo "dac_lead_ns = $&dac_lead_ns"
+echo "strobe_after_ph1_ns = $&strobe_after_ns"
 echo "decoder_delay_ns = $&decoder_delay_ns"
 echo "select_margin = $&select_margin"
 echo "order_errors = $&order_errors"

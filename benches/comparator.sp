@@ -9,7 +9,7 @@
 .param vstep    = 0
 .param polarity = 0
 .param strobe   = 5n
-.param period   = 40n
+.param period   = 80n
 
 * ===========================================================================
 * Sources
@@ -21,12 +21,18 @@ RRP  vrp_source    vrefp  10
 VRN  vrn_source    0      {vrefn}
 RRN  vrn_source    vrefn  10
 
-* Differential input about VDD/2, 1 kOhm a side, stepped by vstep at the
-* second precharge for the delay run
-VIP  inp_source    0      PWL(0 {vdd / 2 + vin / 2} {period - 5n} {vdd / 2 + vin / 2} {period - 4n} {vdd / 2 + vin / 2 + vstep / 2})
+* Differential input about VDD/2, 1 kOhm a side, stepped by vstep 10 ns
+* after the first strobe for the delay run, so that the preamplifier has
+* most of a clock to settle before the second strobe
+VIP  inp_source    0      PWL(0 {vdd / 2 + vin / 2} {strobe + 10n} {vdd / 2 + vin / 2} {strobe + 11n} {vdd / 2 + vin / 2 + vstep / 2})
 RIP  inp_source    inp    1k
-VIN  inn_source    0      PWL(0 {vdd / 2 - vin / 2} {period - 5n} {vdd / 2 - vin / 2} {period - 4n} {vdd / 2 - vin / 2 - vstep / 2})
+VIN  inn_source    0      PWL(0 {vdd / 2 - vin / 2} {strobe + 10n} {vdd / 2 - vin / 2} {strobe + 11n} {vdd / 2 - vin / 2 - vstep / 2})
 RIN  inn_source    inn    1k
+
+* Preamplifier bias from the bias cell in fast mode
+VBS  bias_source   0      {vdd}
+IBS  bias_source   ibias  10u
+XBIAS ibias 0 vbp vcp vcn vbn vdd 0 bias
 
 VST  strobe_source 0      PULSE(0 {vdd} {strobe} 1n 1n {period / 2} {period})
 RST  strobe_source strobe 100
@@ -47,12 +53,12 @@ XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
 CUP  inp 0 2p
 CUN  inn 0 2p
 
-XDUT inp inn n14 n14 strobe t vdd 0 comparator
+XDUT inp inn n14 n14 vbn strobe t vdd 0 comparator
 XDEC vdd vdd vdd t 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +    dout0 dout1 dout2 vdd 0 tap_decoder
 
 * Polarity check: threshold at +1/7 V from nodes 16 and 12
-XPOL inp inn n16 n12 check tcheck vdd 0 comparator
+XPOL inp inn n16 n12 vbn check tcheck vdd 0 comparator
 XPLD tcheck 0 0 vdd vdd tcheck_load sky130_fd_sc_hd__inv_1
 
 .control
@@ -143,9 +149,9 @@ set start = "$&start"
 alterparam vin = $start
 alterparam vstep = 0.002
 reset
-tran 0.05n 80n
+tran 0.05n 160n
 let delay = -1
-meas tran delay trig v(strobe) val=$half td=40n rise=1 targ v(t) val=$half td=40n rise=1
+meas tran delay trig v(strobe) val=$half td=80n rise=1 targ v(t) val=$half td=80n rise=1
 if delay < 0
   echo "error: no decision at 1 mV overdrive"
   quit 1

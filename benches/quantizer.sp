@@ -2,7 +2,7 @@
 
 * ---------------------------------------------------------------------------
 * quantizer.sp
-* Flash trip points and summer gain at three input common modes
+* Flash trip points, scale and summer gain at three common modes
 * ---------------------------------------------------------------------------
 .include ../spice/quantizer.spice
 
@@ -33,6 +33,11 @@ RRN  vrn_source vrefn 10
 VCM  vcm_source 0     {vdd / 2}
 
 XREF vcmo vcmi vdd 0 refgen
+
+* Preamplifier bias from the bias cell in fast mode
+VBS  bias_source 0     {vdd}
+IBS  bias_source ibias 10u
+XBIAS ibias 0 vbp vcp vcn vbn vdd 0 bias
 XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
 
 * ===========================================================================
@@ -93,7 +98,7 @@ R2N  vcm_source v2n 2k
 * Quantizer and tap decoder
 * ===========================================================================
 
-XQ   xp xn v1p v1n v2p v2n vcmo n11 n12 n13 n14 n15 n16 n17 strobe
+XQ   xp xn v1p v1n v2p v2n vcmo n11 n12 n13 n14 n15 n16 n17 vbn strobe
 +    t1 t2 t3 t4 t5 t6 t7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 quantizer
 
 XDEC t1 t2 t3 t4 t5 t6 t7 clk vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
@@ -129,9 +134,11 @@ let utrip      = vector(22) * 0
 let gain       = vector(4) * 0
 let offset     = 0
 
-* Strobe inside the breakpoint window
+* Strobe inside the breakpoint window. The search starts 10 ns before the
+* edge, because the operating point can leave STROBE low at the start.
 let strobe_at = -1
-meas tran strobe_at when v(strobe)=$&half rise=1
+let strobe_from = edge - 10n
+meas tran strobe_at when v(strobe)=$&half rise=1 td=$&strobe_from
 let strobe_delay = strobe_at - edge
 if strobe_delay < 0.5n or strobe_delay > 3n
   echo "error: strobe outside the breakpoint window"
@@ -369,7 +376,11 @@ end
 * Figures
 * ===========================================================================
 
-let worst = 0
+* Scale error of each outer trip point against its nominal, and its shift
+* from VDD/2 at the other common modes
+let worst       = 0
+let worst_scale = 0
+let worst_shift = 0
 foreach block 1 2 3
   if $block = 1
     set suffix = "_mv"
@@ -386,6 +397,16 @@ foreach block 1 2 3
     let distance = abs(trip_mv - (2 * $j - 8) / 7 * 1000)
     if distance > worst
       let worst = distance
+    end
+    if $j <> 4
+      let scale = abs(trip_mv / ((2 * $j - 8) / 7 * 1000) - 1)
+      if scale > worst_scale
+        let worst_scale = scale
+      end
+    end
+    let shift = abs(trip_mv - trip[$j] * 1000)
+    if shift > worst_shift
+      let worst_shift = shift
     end
     echo "trip$j$suffix = $&trip_mv"
   end
@@ -410,7 +431,10 @@ echo "summer_gain_cm_high = $&gain_high"
 echo "summer_gain_v1 = $&gain_v1"
 echo "summer_gain_error_max_pct = $&gain_error_pct"
 echo "summer_offset_mv = $&offset_mv"
+let worst_scale_pct = worst_scale * 100
 echo "trip_error_mv = $&worst"
+echo "worst_scale_error_pct = $&worst_scale_pct"
+echo "cm_shift_mv = $&worst_shift"
 echo "strobe_delay_ns = $&strobe_ns"
 echo "clocks = $&clock"
 .endc

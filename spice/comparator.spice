@@ -1,29 +1,67 @@
 * ---------------------------------------------------------------------------
 * comparator.spice
-* StrongARM comparator with reference pair and NAND latch
+* Preamplified StrongARM comparator with NAND latch
 * ---------------------------------------------------------------------------
 
-.subckt comparator INP INN REFP REFN STROBE T VDD VSS
+.subckt comparator INP INN REFP REFN VBN STROBE T VDD VSS
 
 * ---------------------------------------------------------------------------
-* Tail
+* Preamplifier tails
+* ---------------------------------------------------------------------------
+* Same device and length as the bias master, 1 uA each in fast mode and a
+* quarter in low-power mode
+XMTA  source_a VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMTB  source_b VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* ---------------------------------------------------------------------------
+* Preamplifier input pairs
+* ---------------------------------------------------------------------------
+* Each pair sets one U input against the matching reference input, so both
+* pairs are balanced at the trip point whatever the threshold, and the
+* scale does not rest on the pairs' linear range. Pairs on a shared tail
+* saturate at the outer thresholds and had 1.4 times the offset there.
+* 6 / 2 um for about 1.6 mV of threshold sigma a device.
+XMA1  preamp_a INP  source_a VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA2  preamp_b REFP source_a VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB1  preamp_b INN  source_b VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB2  preamp_a REFN source_b VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---------------------------------------------------------------------------
+* Preamplifier loads
+* ---------------------------------------------------------------------------
+* Diodes with cross-coupled devices of half their W/L, which cut the
+* differential conductance to a third and give a gain of 4 to 5 in fast
+* mode. Larger loads matched better but settled to only 30 mV of U within
+* phase 1.
+XMLA  preamp_a preamp_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB  preamp_b preamp_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA  preamp_a preamp_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMXB  preamp_b preamp_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* ---------------------------------------------------------------------------
+* StrongARM tail
 * ---------------------------------------------------------------------------
 XMT   tail  STROBE VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
-* Input pairs
+* StrongARM input pair
 * ---------------------------------------------------------------------------
-* INP and REFN pull on side A, INN and REFP on side B, so side A wins when
-* V(INP) - V(INN) > V(REFP) - V(REFN). Both pairs are the same size because
-* their gm ratio sets the threshold scale.
-XM1   diffa INP    tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6
+* preamp_b rises with INP, so side A wins when
+* V(INP) - V(INN) > V(REFP) - V(REFN).
+XM1   diffa preamp_b tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2   diffb INN    tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3   diffa REFN   tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4   diffb REFP   tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6
+XM2   diffb preamp_a tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
@@ -52,10 +90,12 @@ XM12  diffb STROBE VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire load estimate
-Cw_outa  outa  VSS 2f
-Cw_outb  outb  VSS 2f
-Cw_diffa diffa VSS 1f
-Cw_diffb diffb VSS 1f
+Cw_outa     outa     VSS 2f
+Cw_outb     outb     VSS 2f
+Cw_diffa    diffa    VSS 1f
+Cw_diffb    diffb    VSS 1f
+Cw_preamp_a preamp_a VSS 1f
+Cw_preamp_b preamp_b VSS 1f
 
 * ---------------------------------------------------------------------------
 * Set-reset latch and output
