@@ -45,20 +45,20 @@ RSP  check_source  check  100
 * ===========================================================================
 * Comparator and its neighbours
 * ===========================================================================
-* Both reference inputs sit on ladder node 14, as in the quantizer. The
+* Both reference inputs sit on threshold tap 14, as in the quantizer. The
 * summer's 2 pF per side stands at each input, and T drives the tap decoder
 * with the thermometer code held at 3.
 
-XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
+XREF vrefp vrefn r11 r12 r13 r14 r15 r16 r17 0 threshold_string
 CUP  inp 0 2p
 CUN  inn 0 2p
 
-XDUT inp inn n14 n14 vbn strobe t vdd 0 comparator
+XDUT inp inn r14 r14 vbn strobe t vdd 0 comparator
 XDEC vdd vdd vdd t 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +    dout0 dout1 dout2 vdd 0 tap_decoder
 
-* Polarity check: threshold at +1/7 V from nodes 16 and 12
-XPOL inp inn n16 n12 vbn check tcheck vdd 0 comparator
+* Polarity check: threshold near +1/7 V from taps 16 and 12
+XPOL inp inn r16 r12 vbn check tcheck vdd 0 comparator
 XPLD tcheck 0 0 vdd vdd tcheck_load sky130_fd_sc_hd__inv_1
 
 .control
@@ -116,7 +116,7 @@ set offset_mv = "$&offset_mv"
 * ===========================================================================
 * Polarity
 * ===========================================================================
-* T must be high only when INP - INN exceeds REFP - REFN, here 1/7 V.
+* T must be high only when INP - INN exceeds REFP - REFN, near 1/7 V.
 
 alterparam polarity = 1
 foreach level 0.05 0.25

@@ -131,7 +131,7 @@ R2N  vcm_source v2n 2k
 * Quantizer, decoder, DAC and first integrator
 * ===========================================================================
 
-XQ   xp xn v1p v1n v2p v2n vcmo n11 n12 n13 n14 n15 n16 n17 vbn strobe
+XQ   xp xn v1p v1n v2p v2n vcmo vrefp vrefn vbn strobe
 +    t1 t2 t3 t4 t5 t6 t7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 quantizer
 
 XDEC t1 t2 t3 t4 t5 t6 t7 clk vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
@@ -166,6 +166,7 @@ tran 0.1n $&stop 0 1n
 * no switch has moved them for 150 ns.
 
 let error = 0
+let taps  = vector(8) * 0
 foreach k 0 1 2 3 4 5 6 7
   let clock  = warm + 2 * $k + 1
   let quiet  = delay + clock * period + period / 2 - 2n
@@ -228,7 +229,8 @@ foreach k 0 1 2 3 4 5 6 7
     quit 1
   end
   let level[$k] = dacp_at - dacn_at
-  let distance  = abs(level[$k] - (tapp_at - tapn_at))
+  let taps[$k]  = tapp_at - tapn_at
+  let distance  = abs(level[$k] - taps[$k])
   if distance > error
     let error = distance
   end
@@ -245,7 +247,9 @@ let bend      = vecmax(abs(level - fit))
 set suffix = "_mv"
 foreach k 0 1 2 3 4 5 6 7
   let level_mv = level[$k] * 1000
+  let taps_mv  = taps[$k] * 1000
   echo "level$k$suffix = $&level_mv"
+  echo "taps$k$suffix = $&taps_mv"
 end
 let error_uv = error * 1e6
 let bend_uv  = bend * 1e6

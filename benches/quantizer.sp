@@ -38,7 +38,6 @@ XREF vcmo vcmi vdd 0 refgen
 VBS  bias_source 0     {vdd}
 IBS  bias_source ibias 10u
 XBIAS ibias 0 vbp vcp vcn vbn vdd 0 bias
-XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
 
 * ===========================================================================
 * Clock
@@ -98,7 +97,7 @@ R2N  vcm_source v2n 2k
 * Quantizer and tap decoder
 * ===========================================================================
 
-XQ   xp xn v1p v1n v2p v2n vcmo n11 n12 n13 n14 n15 n16 n17 vbn strobe
+XQ   xp xn v1p v1n v2p v2n vcmo vrefp vrefn vbn strobe
 +    t1 t2 t3 t4 t5 t6 t7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 quantizer
 
 XDEC t1 t2 t3 t4 t5 t6 t7 clk vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
@@ -120,7 +119,7 @@ let edge = delay + period / 2
 * X = warm is not a test.
 
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xq.up) v(xq.un) v(strobe)
-+    v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17)
++    v(xq.r11) v(xq.r12) v(xq.r13) v(xq.r14) v(xq.r15) v(xq.r16) v(xq.r17)
 let clock = 0
 let pause = edge + 100n
 stop when time > $&pause
@@ -145,16 +144,16 @@ if strobe_delay < 0.5n or strobe_delay > 3n
   quit 1
 end
 
-* Threshold of comparator j across U from its ladder taps
-meas tran tap1 find v(n11) at=$&pause
-meas tran tap2 find v(n12) at=$&pause
-meas tran tap3 find v(n13) at=$&pause
-meas tran tap4 find v(n14) at=$&pause
-meas tran tap5 find v(n15) at=$&pause
-meas tran tap6 find v(n16) at=$&pause
-meas tran tap7 find v(n17) at=$&pause
+* Threshold of comparator j across U from its threshold taps
+meas tran tap1 find v(xq.r11) at=$&pause
+meas tran tap2 find v(xq.r12) at=$&pause
+meas tran tap3 find v(xq.r13) at=$&pause
+meas tran tap4 find v(xq.r14) at=$&pause
+meas tran tap5 find v(xq.r15) at=$&pause
+meas tran tap6 find v(xq.r16) at=$&pause
+meas tran tap7 find v(xq.r17) at=$&pause
 if tap7 - tap1 < 0.1
-  echo "error: no ladder taps"
+  echo "error: no threshold taps"
   quit 1
 end
 let tap[1] = tap1 - tap7

@@ -26,7 +26,7 @@ XINT2 V1P V1N VCMI VCMO V2P V2N VBP VCP VCN VBN
 * ---------------------------------------------------------------------------
 * Quantizer and feedback
 * ---------------------------------------------------------------------------
-XQ INP INN V1P V1N V2P V2N VCMO N11 N12 N13 N14 N15 N16 N17 VBN STROBE
+XQ INP INN V1P V1N V2P V2N VCMO VREFP VREFN VBN STROBE
 + T1 T2 T3 T4 T5 T6 T7 PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB VDD VSS quantizer
 
 XLAD VREFP VREFN N4 N8 N11 N12 N13 N14 N15 N16 N17 N20 N24 VSS ladder

@@ -20,8 +20,9 @@ XMTB  source_b VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
 * ---------------------------------------------------------------------------
 * Each pair sets one U input against the matching reference input, so both
 * pairs are balanced at the trip point whatever the threshold, and the
-* scale does not rest on the pairs' linear range. Pairs on a shared tail
-* saturate at the outer thresholds and had 1.4 times the offset there.
+* scale does not rest on the pairs' linear range. A pair on U and a pair on
+* the taps would each sit 214 mV off balance at the outer thresholds, where
+* these weak-inversion pairs are fully switched.
 * 6 / 2 um for about 1.6 mV of threshold sigma a device.
 XMA1  preamp_a INP  source_a VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -37,8 +38,8 @@ XMB2  preamp_a REFN source_b VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2
 * ---------------------------------------------------------------------------
 * Diodes with cross-coupled devices of half their W/L, which cut the
 * differential conductance to a third and give a gain of 4 to 5 in fast
-* mode. Larger loads matched better but settled to only 30 mV of U within
-* phase 1.
+* mode. Loads of 2 / 8 um matched better but were still 28 mV of U from
+* their final level at the end of phase 1.
 XMLA  preamp_a preamp_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLB  preamp_b preamp_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4

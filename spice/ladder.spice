@@ -1,6 +1,6 @@
 * ---------------------------------------------------------------------------
 * ladder.spice
-* Reference string for DAC levels and thresholds
+* Reference string for the DAC levels
 * ---------------------------------------------------------------------------
 
 .subckt ladder VREFP VREFN N4 N8 N11 N12 N13 N14 N15 N16 N17 N20 N24 VSS
@@ -324,17 +324,12 @@ XR28_33   u28b3b   VREFP    VSS sky130_fd_pr__res_high_po w=5.73 l=14.81
 * ---------------------------------------------------------------------------
 * Wire load estimate
 * ---------------------------------------------------------------------------
-* The DAC taps run to the switch array, the threshold taps to seven
-* comparators spread along the flash.
+* The DAC taps run to the switch array. Nodes 11 to 17 stay pins for the
+* benches, while the comparators take their thresholds from their own string.
 Cw_n4  N4  VSS 10f
 Cw_n8  N8  VSS 10f
-Cw_n11 N11 VSS 15f
-Cw_n12 N12 VSS 15f
-Cw_n13 N13 VSS 15f
-Cw_n14 N14 VSS 20f
-Cw_n15 N15 VSS 15f
-Cw_n16 N16 VSS 15f
-Cw_n17 N17 VSS 15f
+Cw_n12 N12 VSS 10f
+Cw_n16 N16 VSS 10f
 Cw_n20 N20 VSS 10f
 Cw_n24 N24 VSS 10f
 
