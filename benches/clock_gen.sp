@@ -38,8 +38,8 @@ Xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe vdd_clock 0 clock_gen
 .include ../spice/quantizer.spice
 
 Vcm_source      cm          0   {vdd / 2}
-Vreset          rst         0   0
-Vreset_b        rstb        0   {vdd}
+Vhold_reset     rst         0   0
+Vhold_reset_b   rstb        0   {vdd}
 Vbias_supply    bias_source 0   {vdd}
 Ibias           bias_source ibias 10u
 
