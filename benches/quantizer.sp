@@ -2,7 +2,7 @@
 
 * ---------------------------------------------------------------------------
 * quantizer.sp
-* Flash trip points and summer gain at three input common modes
+* Flash trip points, scale and summer gain at three common modes
 * ---------------------------------------------------------------------------
 .include ../spice/quantizer.spice
 
@@ -33,7 +33,11 @@ RRN  vrn_source vrefn 10
 VCM  vcm_source 0     {vdd / 2}
 
 XREF vcmo vcmi vdd 0 refgen
-XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
+
+* Preamplifier bias from the bias cell in fast mode
+VBS  bias_source 0     {vdd}
+IBS  bias_source ibias 10u
+XBIAS ibias 0 vbp vcp vcn vbn vdd 0 bias
 
 * ===========================================================================
 * Clock
@@ -93,7 +97,7 @@ R2N  vcm_source v2n 2k
 * Quantizer and tap decoder
 * ===========================================================================
 
-XQ   xp xn v1p v1n v2p v2n vcmo n11 n12 n13 n14 n15 n16 n17 strobe
+XQ   xp xn v1p v1n v2p v2n vcmo vrefp vrefn vbn strobe
 +    t1 t2 t3 t4 t5 t6 t7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 quantizer
 
 XDEC t1 t2 t3 t4 t5 t6 t7 clk vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
@@ -115,7 +119,7 @@ let edge = delay + period / 2
 * X = warm is not a test.
 
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xq.up) v(xq.un) v(strobe)
-+    v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17)
++    v(xq.r11) v(xq.r12) v(xq.r13) v(xq.r14) v(xq.r15) v(xq.r16) v(xq.r17)
 let clock = 0
 let pause = edge + 100n
 stop when time > $&pause
@@ -129,25 +133,27 @@ let utrip      = vector(22) * 0
 let gain       = vector(4) * 0
 let offset     = 0
 
-* Strobe inside the breakpoint window
+* Strobe inside the breakpoint window. The search starts 10 ns before the
+* edge, because the operating point can leave STROBE low at the start.
 let strobe_at = -1
-meas tran strobe_at when v(strobe)=$&half rise=1
+let strobe_from = edge - 10n
+meas tran strobe_at when v(strobe)=$&half rise=1 td=$&strobe_from
 let strobe_delay = strobe_at - edge
 if strobe_delay < 0.5n or strobe_delay > 3n
   echo "error: strobe outside the breakpoint window"
   quit 1
 end
 
-* Threshold of comparator j across U from its ladder taps
-meas tran tap1 find v(n11) at=$&pause
-meas tran tap2 find v(n12) at=$&pause
-meas tran tap3 find v(n13) at=$&pause
-meas tran tap4 find v(n14) at=$&pause
-meas tran tap5 find v(n15) at=$&pause
-meas tran tap6 find v(n16) at=$&pause
-meas tran tap7 find v(n17) at=$&pause
+* Threshold of comparator j across U from its threshold taps
+meas tran tap1 find v(xq.r11) at=$&pause
+meas tran tap2 find v(xq.r12) at=$&pause
+meas tran tap3 find v(xq.r13) at=$&pause
+meas tran tap4 find v(xq.r14) at=$&pause
+meas tran tap5 find v(xq.r15) at=$&pause
+meas tran tap6 find v(xq.r16) at=$&pause
+meas tran tap7 find v(xq.r17) at=$&pause
 if tap7 - tap1 < 0.1
-  echo "error: no ladder taps"
+  echo "error: no threshold taps"
   quit 1
 end
 let tap[1] = tap1 - tap7
@@ -369,7 +375,11 @@ end
 * Figures
 * ===========================================================================
 
-let worst = 0
+* Scale error of each outer trip point against its nominal, and its shift
+* from VDD/2 at the other common modes
+let worst       = 0
+let worst_scale = 0
+let worst_shift = 0
 foreach block 1 2 3
   if $block = 1
     set suffix = "_mv"
@@ -386,6 +396,16 @@ foreach block 1 2 3
     let distance = abs(trip_mv - (2 * $j - 8) / 7 * 1000)
     if distance > worst
       let worst = distance
+    end
+    if $j <> 4
+      let scale = abs(trip_mv / ((2 * $j - 8) / 7 * 1000) - 1)
+      if scale > worst_scale
+        let worst_scale = scale
+      end
+    end
+    let shift = abs(trip_mv - trip[$j] * 1000)
+    if shift > worst_shift
+      let worst_shift = shift
     end
     echo "trip$j$suffix = $&trip_mv"
   end
@@ -410,7 +430,10 @@ echo "summer_gain_cm_high = $&gain_high"
 echo "summer_gain_v1 = $&gain_v1"
 echo "summer_gain_error_max_pct = $&gain_error_pct"
 echo "summer_offset_mv = $&offset_mv"
+let worst_scale_pct = worst_scale * 100
 echo "trip_error_mv = $&worst"
+echo "worst_scale_error_pct = $&worst_scale_pct"
+echo "cm_shift_mv = $&worst_shift"
 echo "strobe_delay_ns = $&strobe_ns"
 echo "clocks = $&clock"
 .endc
