@@ -1,8 +1,8 @@
-* ladder_mismatch: DAC level and threshold errors of one ladder sample
+* ladder_mismatch: DAC level and threshold errors of one reference sample
 
 * ---------------------------------------------------------------------------
 * ladder_mismatch.sp
-* DAC level and threshold errors of the ladder
+* DAC level errors of the ladder, threshold errors of the string
 * ---------------------------------------------------------------------------
 * The rails are driven through 10 Ohm as in the whole circuit, and the
 * errors are taken against the span measured at the ladder's own pins.
@@ -13,6 +13,7 @@ VRN  vrn_source 0 {vrefn}
 RRN  vrn_source vrefn 10
 
 XLAD vrefp vrefn n4 n8 n11 n12 n13 n14 n15 n16 n17 n20 n24 0 ladder
+XTHR vrefp vrefn r11 r12 r13 r14 r15 r16 r17 0 threshold_string
 
 .control
 set num_threads=1
@@ -40,20 +41,21 @@ while k < 8
   let k = k + 1
 end
 
-* Comparator references, comparator j between taps 10 + j and 18 - j
+* Comparator references, comparator j between string taps 10 + j and
+* 18 - j, whose step is 0.875 of the ladder's
 let refs = vector(9)
-let refs[1] = v(n11)
-let refs[2] = v(n12)
-let refs[3] = v(n13)
-let refs[4] = v(n14)
-let refs[5] = v(n15)
-let refs[6] = v(n16)
-let refs[7] = v(n17)
+let refs[1] = v(r11)
+let refs[2] = v(r12)
+let refs[3] = v(r13)
+let refs[4] = v(r14)
+let refs[5] = v(r15)
+let refs[6] = v(r16)
+let refs[7] = v(r17)
 let worst_threshold = 0
 let j = 1
 while j < 8
   let threshold = refs[j] - refs[8 - j]
-  let error = abs(threshold - span * (2 * j - 8) / 28)
+  let error = abs(threshold - 0.875 * span * (2 * j - 8) / 28)
   if error > worst_threshold
     let worst_threshold = error
   end

@@ -1,6 +1,6 @@
 .. ---------------------------------------------------------------------------
 .. ladder_mismatch.rst
-.. Ladder errors over mismatch samples
+.. Reference string errors over mismatch samples
 .. ---------------------------------------------------------------------------
 
 Ladder mismatch
@@ -13,8 +13,10 @@ The ladder is 28 units of res_high_po, each unit three parallel branches of
 three separate segments, so that the kit draws the mismatch of every segment.
 ``make ladder-mismatch`` runs ``signoff sim signoff/agrelta.toml
 ladder_mismatch --corner slow_cold --samples 40``, which solves the operating
-point of the ladder alone with its rails driven through 10 Ohm, once for each
-of 40 fixed-seed mismatch samples. The bench takes every error against the
+point of the ladder and of the comparators' threshold string with their
+rails driven through 10 Ohm, once for each of 40 fixed-seed mismatch
+samples. The threshold string is 128 separate segments of 1 x 4 um, with a
+tap step of 0.875 of the ladder's. The bench takes every error against the
 span measured at the ladder's own pins, so a common gain error of the string
 does not count.
 
@@ -22,7 +24,9 @@ does not count.
 ----------
 
 The table below gives the spread over the 40 samples of the schematic run at
-slow_cold (ss devices, 1.62 V, -40 C, high R and C) on 2026-12-23.
+slow_cold (ss devices, 1.62 V, -40 C, high R and C) on 2026-12-23, the
+ladder row from commit ba77753 and the threshold row from commit 7c0e1f5 or
+later, whose ladder row agreed to 0.1 uV.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +39,14 @@ slow_cold (ss devices, 1.62 V, -40 C, high R and C) on 2026-12-23.
      - 13.1 uV
      - 211.3 uV
      - 44.8 uV
-   * - Threshold error of the ladder taps, worst of the seven comparators
-     - 21.9 uV
-     - 181.0 uV
-     - 37.6 uV
+   * - Threshold error of the string taps, worst of the seven comparators
+     - 110.3 uV
+     - 1052.3 uV
+     - 217 uV
 
-The worst DAC level error is 0.07 % of the 286 mV level step. The model's
+The worst DAC level error is 0.07 % of the 286 mV level step. The worst
+threshold error is about 4.8 mV referred to the input through the summer's
+gain of 0.22, against the 57 mV that the swing budget leaves for threshold
+scale error and comparator offset together. The model's
 ladder-mismatch SNDR rows take the taps of the worst sample once the model
 is built.
