@@ -25,8 +25,8 @@ does not count.
 
 The table below gives the spread over the 40 samples of the schematic run at
 slow_cold (ss devices, 1.62 V, -40 C, high R and C) on 2026-12-23, the
-ladder row from commit ba77753 and the threshold row from commit 7c0e1f5 or
-later, whose ladder row agreed to 0.1 uV.
+ladder row from commit ba77753 and the threshold row from commit 9829a1f,
+whose ladder row agreed to 0.1 uV.
 
 .. list-table::
    :header-rows: 1
