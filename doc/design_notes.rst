@@ -95,8 +95,8 @@ The whole-circuit run at fast_hot (``signoff sim signoff/agrelta.toml
 modulator --corner fast_hot``) then gave errors of 0.343 mV in fast mode and
 0.412 mV in low-power mode.
 
-8. Flash threshold scale widened by kickback (open)
----------------------------------------------------
+8. Flash threshold scale widened by kickback
+-------------------------------------------
 
 The quantizer bench on the clock_gen phases (``signoff sim
 signoff/agrelta.toml quantizer``) put the trip points at 1.22 times the
@@ -109,8 +109,7 @@ by about 5 %, and the two recover differently. The converted value does not
 depend on the threshold scale, but the integrator swing does: v2 reached
 0.43 V to 0.47 V at slow_cold in the sign-off run of commit 6d75312. The
 comparator bench sees only one comparator with ideal input capacitance and
-cannot show this. The fix is not made yet. Candidates are smaller input pairs
-or a kickback-matched reference path, held to the comparator_offset row.
+cannot show this. Notes 14 and 16 give the fix.
 
 9. Start-up bench time-out in the full sign-off run
 ---------------------------------------------------
@@ -186,3 +185,80 @@ clocks for both modes, from the ramp and from the reset pulse, so the stuck
 loop fails the start-up row, while the same bench on the working circuit
 printed 8 clocks (fast) and 7 clocks (low power) from the ramp and 0 after
 the reset pulse.
+
+14. Preamplifier pairing
+------------------------
+
+A differential-difference preamplifier with one pair on U and one on the
+taps sits 214 mV off balance at the outer thresholds, where these
+weak-inversion pairs are fully switched, so its threshold scale would rest
+on the pairs' linear range. Each preamplifier tail now carries one U input
+against the matching reference input (INP with REFP, INN with REFN), so
+both pairs are balanced at every trip point and the systematic trip error of
+the preamplifier alone fell below 0.1 uV. The preamplifier is continuous
+time, eight devices and 2 uA in fast mode, with no clocked node.
+
+15. Preamplifier loads too slow to settle
+-----------------------------------------
+
+Diode loads of 2/8 um matched well (3.6 mV sigma in the preamplifier alone),
+but the outputs were still 28 mV to 37 mV of U from their final level at the
+end of phase 1 in fast mode. Loads of 1/4 um with cross-coupled devices of
+half their W/L settle to 0.36 mV, at 4.6 mV sigma in the preamplifier alone
+and 2.5 mV in the whole comparator. The worst of 40 samples at slow_cold is
+10.64 mV (``signoff sim signoff/agrelta.toml comparator --corner
+slow_cold``, schematic).
+
+16. Summer gain loaded by the preamplifier gates
+------------------------------------------------
+
+With the kickback gone, the seven preamplifier gates still hold the summer
+gain at 0.217 to 0.221, 12 % to 13 % below 1/4, which put the trip points at
+1.135 to 1.147 times nominal on the ladder taps. The comparators now take
+their references from a separate string (cell threshold_string) whose step
+is 0.875 of the ladder's, and the ladder keeps only the DAC taps. The
+quantizer bench then gave a worst scale error of 0.43 %, 1.87 % and 1.39 %
+at tt, slow_cold and fast_hot (schematic). The summer's gain no longer lies
+within 3 % of 1/4, and only the trip points at the input are held.
+
+17. DAC levels on the rails
+---------------------------
+
+The dac_levels bench put codes 3 and 4 within 0.07 mV to 0.09 mV of their
+taps at tt, slow_cold and fast_hot, against 0.6 mV and 2.4 mV before the
+preamplifiers. Codes 0 and 7, on the reference rails, sit 0.3 mV to 0.7 mV
+short of the rail difference, which bends the levels by 0.21 mV to 0.28 mV
+against an aim of 0.1 mV. Codes 1 to 6 lie within 0.16 mV. In this bench
+the quantizer input equals the DAC level, so Cs1 takes no net step and
+settling does not explain it. The cause has not been found, and the bend is
+recorded in signoff/pending.
+
+18. Select timing on the real clock loads
+-----------------------------------------
+
+With STROBE and the phases loaded by the real quantizer, integrators and
+DAC switches, the clock_gen bench gives 4.35 ns from STROBE to PH2D at
+slow_cold, while the comparator takes 2.5 ns to 4.1 ns at 1 mV there and
+the decoder 0.78 ns. The time from strobe to a settled select is then about
+4.9 ns, past the 60 % of the strobe-to-PH2D gap that the timing rule allows
+(select_margin 0.64 at slow_cold and 0.67 at fast_hot). A late select closes
+a wrong DAC switch for a few nanoseconds early in phase 2, which the
+integrator recovers within the phase, but the rule is unmet and recorded in
+signoff/pending. The precharge still leads the PH2 fall by only 0.04 ns to
+0.14 ns, so its effect on the DAC charge is measured directly by dac_levels.
+
+19. First integrator layout
+---------------------------
+
+The first cut of layout/integrator1.py met these failures, each mended in
+the script. Cut centres from centring arithmetic fell on a 2.5 nm grid
+(licon and via rules), so every cut is snapped to 5 nm. Dummy MIM bottom
+plates widened for their via came 1.1 um from a neighbouring capacitor
+(Magic capm.11), so the units are 2.0 um apart. Short tap stubs at the row
+ends left devices more than 15 um from a tap (Magic LU.2 and LU.3), so every
+row has a full-length tap rail. CMFB tracks crossed the amplifier's wires at
+the same height and shorted VDD to VSS in LVS, so the CMFB sits above the
+amplifier's top wire. Adjacent summing-node tracks gave 49 fF between SUMP
+and SUMN, and each summing node now runs on an outer track beside its own
+top plate, which gives 17.7 fF. Each summing node carries about 115 fF of
+wiring in the extraction, against the 10 fF that the schematic estimated.
