@@ -10,8 +10,10 @@ outside.
 
 Two delaying integrators with unity coefficients feed a passive summer that
 adds the input, the first and the second integrator outputs in the ratio
-1 : 2 : 1. A flash of seven StrongARM comparators quantises the sum, and a
-28-unit res_high_po string returns the decision to the first integrator.
+1 : 2 : 1. A flash of seven comparators, each a continuous-time
+differential-difference preamplifier ahead of a StrongARM latch, quantises
+the sum against a threshold string of its own, and a 28-unit res_high_po
+ladder returns the decision to the first integrator.
 Because the input reaches the quantizer directly, the integrators carry only
 shaped quantization error, and the OTAs need only a ±0.4 V differential
 swing. doc/integrator_histograms.png shows the integrator outputs of the
@@ -29,14 +31,16 @@ typical whole-circuit run.
                        │         └───────────────────────►│        │      └─────┬──────┘
                        │                             (2)  └────────┘            │ T1..T7
                        │ DACP, DACN                                       ┌─────▼───────┐
-                ┌──────┴───────┐  taps 0..28 ┌────────┐  taps 11..17      │ tap_decoder ├──► DOUT[2:0]
-                │ dac_switches │◄────────────┤ ladder ├──► comparators    └─────┬───────┘
+                ┌──────┴───────┐  taps 0..28 ┌────────┐                    │ tap_decoder ├──► DOUT[2:0]
+                │ dac_switches │◄────────────┤ ladder │                    └─────┬───────┘
                 └──────▲───────┘             └────────┘                         │
                        └───────────────────── SEL0..SEL7 ───────────────────────┘
 
- clock_gen   CLK to PH1, PH1D, PH2, PH2D, their complements and STROBE
- bias        IBIAS and LP to the OTA bias lines
- refgen      VCMO = VDD/2 and VCMI = VDD/4
+ clock_gen         CLK to PH1, PH1D, PH2, PH2D, their complements and STROBE
+ bias              IBIAS and LP to the OTA and preamplifier bias lines
+ cmfb_reference    sink replica, the first OTA's CMFB refresh reference
+ refgen            VCMO = VDD/2 and VCMI = VDD/4
+ threshold_string  comparator references, step 0.875 of the ladder's
 ```
 
 ## 2 Results
@@ -140,8 +144,14 @@ On a fresh machine, two commands do the whole set-up.
 | `make test` | builds the same and runs the unit and logic tests |
 
 `.ci/run` installs what it uses, rebuilds the decoder netlist and compares it
-with the committed one, runs `make test`, prints signoff/pending and runs
-`signoff run signoff/agrelta.toml`. `make histograms` redraws
+with the committed one, draws the first integrator (`make layout`), runs
+`make test`, prints signoff/pending and runs `signoff run` on
+signoff/integrator1.toml and signoff/agrelta.toml. `make layout-picture`
+redraws doc/integrator1_layout.png, `make crossings` runs the block benches
+at the crossing corners (doc/crossings.rst), `make ladder-mismatch` runs the
+reference strings over 40 mismatch samples (doc/ladder_mismatch.rst), and
+`make startup-stuck` runs the start-up bench on a copy with the integrators
+held in reset. `make histograms` redraws
 doc/integrator_histograms.png from the last `make run`. doc/cpu_time.rst
 records the CPU time of the whole-circuit run and of CI.
 
@@ -154,7 +164,9 @@ The repository is laid out as below.
 | spice/       | one cell a file, the leaves and the parents integrator1, integrator2, quantizer and agrelta |
 | rtl/         | tap_decoder.sv, from which `make netlist` writes spice/tap_decoder.spice with Yosys on kit cells |
 | benches/     | ngspice decks of the block benches and the start-up bench |
-| agrelta/     | whole-circuit and start-up measurements, product code with unit tests |
+| agrelta/     | whole-circuit deck, modulator and start-up measurements, with unit tests |
+| layout/      | klayout.db script of the drawn first integrator and its picture |
+| crossings/   | corners at the crossings of the specification's ranges |
 | signoff/     | sign-off configuration, the project's copy of the locked limits, and the pending list |
-| doc/         | design review, design notes, CPU times and the integrator histograms with their script |
-| tests/       | unit tests of the measurements and the exhaustive decoder test |
+| doc/         | design review, design notes, CPU times, crossings, reference mismatch, the integrator histograms and the layout picture |
+| tests/       | unit tests of the measurements, the exhaustive decoder test, planted faults (faults/) and the stuck start-up case (cases/) |
