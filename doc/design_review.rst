@@ -237,3 +237,46 @@ clean-clone CI run.
        time-outs from measured wall times.
      - doc/cpu_time.rst and the CI run.
      - trtol 10 compared at tt only; the 30-minute aim is unmet
+
+3. State of findings 14 and 17
+------------------------------
+
+The preamplified comparators and the threshold string were run with
+``signoff sim signoff/agrelta.toml BENCH --corner C --samples 0`` on the
+schematic in fast mode. The table below gives the figures that findings 14
+and 17 turn on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dac_levels, codes 3 and 4 from their taps
+     - 0.09 mV
+     - 0.07 mV
+     - 0.04 mV
+   * - dac_levels, worst level error (codes 0 and 7)
+     - 0.50 mV
+     - 0.70 mV
+     - 0.58 mV
+   * - dac_levels, bend from the best straight line (aim 0.1 mV)
+     - 0.22 mV
+     - 0.28 mV
+     - 0.21 mV
+   * - quantizer, worst scale error (aim about 2 %)
+     - 0.43 %
+     - 1.87 %
+     - 1.39 %
+   * - quantizer, common-mode shift over VDD/2 +- 0.1 V
+     - 1.75 mV
+     - 2.97 mV
+     - 1.35 mV
+
+The worst comparator offset of 40 samples at slow_cold is 10.64 mV at U.
+The shift of codes 3 and 4 that finding 14 describes is gone, and the trip
+points lie within 2 % of nominal at each corner, so finding 17's scale error
+is mended. The remaining bend comes from the two rail codes and is listed in
+signoff/pending (design note 17). The v1 and v2 peaks of the whole-circuit
+runs are given in the README from the CI run.
