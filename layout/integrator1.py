@@ -113,6 +113,26 @@ class Cell:
     # Transistors
     # -----------------------------------------------------------------------
 
+    def diffusion(self, centres, y, kind, width, lvt):
+        """Diffusion strip spanning y to y + width, contacted up to mcon at each centre."""
+        self.box("diff", centres[0] - 0.145, y, centres[-1] + 0.145, y + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, centres[0] - 0.27, y - 0.125, centres[-1] + 0.27, y + width + 0.125)
+        if lvt:
+            self.box("lvtn", centres[0] - 0.325, y - 0.18, centres[-1] + 0.325, y + width + 0.18)
+
+        # Source and drain contacts
+        count = int((width - 0.12 - CONTACT) / 0.34) + 1
+        first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
+        mcount = int((min((count - 1) * 0.34 + 0.33, width - 0.12) - CONTACT) / 0.36) + 1
+        mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
+        for centre in centres:
+            for k in range(count):
+                self.square("licon", centre, first + k * 0.34, CONTACT)
+            self.box("li", centre - 0.085, first - 0.165, centre + 0.085, first + (count - 1) * 0.34 + 0.165)
+            for k in range(mcount):
+                self.square("mcon", centre, mfirst + k * 0.36, CONTACT)
+
     def mos(self, x, y, kind, width, length, fingers, gate_side, lvt=False, pitch=PITCH):
         """Fingers along x with contact columns at x + i * pitch.
 
@@ -121,24 +141,8 @@ class Cell:
         the returned point. Returns the column centres and the gate pad.
         """
         columns = [x + i * pitch for i in range(fingers + 1)]
-        self.box("diff", columns[0] - 0.145, y, columns[-1] + 0.145, y + width)
-        implant = "nsdm" if kind == "n" else "psdm"
-        self.box(implant, columns[0] - 0.27, y - 0.125, columns[-1] + 0.27, y + width + 0.125)
-        if lvt:
-            self.box("lvtn", columns[0] - 0.325, y - 0.18, columns[-1] + 0.325, y + width + 0.18)
-
-        # Source and drain contacts
-        count = int((width - 0.12 - CONTACT) / 0.34) + 1
-        first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
-        mcount = int((min((count - 1) * 0.34 + 0.33, width - 0.12) - CONTACT) / 0.36) + 1
-        mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
+        self.diffusion(columns, y, kind, width, lvt)
         for column in columns:
-            for k in range(count):
-                self.square("licon", column, first + k * 0.34, CONTACT)
-            self.box("li", column - 0.085, first - 0.165, column + 0.085,
-                     first + (count - 1) * 0.34 + 0.165)
-            for k in range(mcount):
-                self.square("mcon", column, mfirst + k * 0.36, CONTACT)
             self.box("met1", column - 0.13, y, column + 0.13, y + width)
 
         # Gates and gate bar
@@ -174,23 +178,10 @@ class Cell:
         """
         pitch = max(length + 0.29, PITCH)
         centres = [x + i * pitch for i in range(len(columns))]
-        self.box("diff", centres[0] - 0.145, y, centres[-1] + 0.145, y + width)
-        implant = "nsdm" if kind == "n" else "psdm"
-        self.box(implant, centres[0] - 0.27, y - 0.125, centres[-1] + 0.27, y + width + 0.125)
-        if lvt:
-            self.box("lvtn", centres[0] - 0.325, y - 0.18, centres[-1] + 0.325, y + width + 0.18)
+        self.diffusion(centres, y, kind, width, lvt)
 
         # Source and drain columns
-        count = int((width - 0.12 - CONTACT) / 0.34) + 1
-        first = snap(y + width / 2 - (count - 1) * 0.34 / 2)
-        mcount = int((min((count - 1) * 0.34 + 0.33, width - 0.12) - CONTACT) / 0.36) + 1
-        mfirst = snap(y + width / 2 - (mcount - 1) * 0.36 / 2)
         for centre, net in zip(centres, columns):
-            for k in range(count):
-                self.square("licon", centre, first + k * 0.34, CONTACT)
-            self.box("li", centre - 0.085, first - 0.165, centre + 0.085, first + (count - 1) * 0.34 + 0.165)
-            for k in range(mcount):
-                self.square("mcon", centre, mfirst + k * 0.36, CONTACT)
             top = straps[net] + 0.16 if net in straps else y + width
             self.box("met1", centre - 0.13, y, centre + 0.13, top)
             if net in straps:
