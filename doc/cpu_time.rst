@@ -131,3 +131,52 @@ gave windowed values within 0.14 mV of each other, v1 peaks within 6 mV and
 v2 peaks within 42 mV, with 46 to 66 of 160 codes differing. There the
 setting of 10 ran only 1.04 to 1.17 times faster (1265 s to 1443 s against
 1450 s to 1502 s of CPU), under a load of about ten runs on the 8 cores.
+
+5. Whole circuit with the drawn first integrator
+------------------------------------------------
+
+The mended circuit adds seven preamplifiers, the threshold string, the sink
+replica and the extracted first integrator (1105 subcircuit and device lines
+and 850 capacitors in the whole-circuit netlist, against 846 lines before).
+A 16-clock fast-mode run at tt took 107 s of CPU. The modulator bench at tt
+and at slow_cold (commit 2f47d1c, eight runs at a time with two start-up
+runs beside them, about ten runs on the 8 cores) took 1610 s to 1738 s of
+CPU a run and about 33 minutes of wall time. The start-up bench at slow_cold
+took 1001 s and 1067 s of CPU for its two runs of 98 clocks and 18 minutes
+of wall time.
+
+The sign-off run starts the twelve whole-circuit runs, the six start-up runs
+and the block benches together, about twenty runs on the 8 cores, twice the
+load of the runs above. The modulator time-out is therefore 100 minutes and
+the start-up time-out 60 minutes, about 1.5 times twice the measured wall
+times. The CPU budget built from these figures is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - modulator, three corners
+     - 12
+     - 1650 s to 1750 s
+     - about 340 min
+   * - startup, three corners
+     - 6
+     - 1000 s to 1070 s
+     - about 105 min
+   * - block benches and mismatch samples
+     - 
+     - 
+     - about 60 min
+   * - total
+     - 
+     - 
+     - about 505 min
+
+On 8 cores this is at least 63 minutes, so the 90-minute hold is met only
+with little margin and the 30-minute aim is unmet. A machine with 2 cores
+would need over four hours, well past the 220 CPU minutes that its
+120 minutes allow, so CI is not expected to pass on such a machine. The
+wall and CPU time of the clean-clone CI run are given in the README.
