@@ -166,7 +166,7 @@ times. The CPU budget built from these figures is given below.
      - 6
      - 1000 s to 1070 s
      - about 105 min
-   * - block benches and mismatch samples
+   * - block benches and mismatch samples, estimated, not measured
      - 
      - 
      - about 60 min
