@@ -180,3 +180,20 @@ with little margin and the 30-minute aim is unmet. A machine with 2 cores
 would need over four hours, well past the 220 CPU minutes that its
 120 minutes allow, so CI is not expected to pass on such a machine. The
 wall and CPU time of the clean-clone CI run are given in the README.
+
+6. Clean-clone CI run
+---------------------
+
+The clean-clone ``.ci/run`` of commit a5d25ab took 5227 s (87 minutes) on
+8 cores, of which the sign-off run of signoff/agrelta.toml took about
+84 minutes and that of signoff/integrator1.toml about 2 minutes. The
+whole-circuit runs took 2058 s to 2247 s of CPU each under the load of about
+twenty runs, and the start-up runs 1317 s to 1485 s. The start-up runs
+finished after about 58 minutes, near their 60-minute time-out, and only
+after the twelve modulator processes were lowered in priority (nice 15) by
+hand at minute 56 for about three minutes, so that run does not show that
+the start-up bench keeps its time-out unaided. The modulator runs finished
+after about 84 minutes. The time-outs are now 90 minutes for the start-up
+bench and 130 minutes for the modulator bench, 1.5 times those wall times.
+The CI is thus near 90 minutes, at the limit of the 90-minute hold, and the
+total CPU of that run was not measured.

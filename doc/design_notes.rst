@@ -262,3 +262,17 @@ amplifier's top wire. Adjacent summing-node tracks gave 49 fF between SUMP
 and SUMN, and each summing node now runs on an outer track beside its own
 top plate, which gives 17.7 fF. Each summing node carries about 115 fF of
 wiring in the extraction, against the 10 fF that the schematic estimated.
+
+20. Planted fault hidden by the drawn cell
+------------------------------------------
+
+The first circuit fault of signoff/agrelta.toml wired the first OTA's NMOS
+cascode gates to VREF in spice/ota1.spice. It was checked on the gain bench
+before ota1 was drawn, and it dropped the gain below 0 dB. Once ota1 had
+its layout key, the gain bench simulated the extracted layout, the patched
+schematic reached no bench, and the clean-clone CI run of commit a5d25ab
+reported that no item went from pass to fail. The fault is now a slip in the
+bias cell (the VCN self-cascode diode drawn to VSS), which the gain bench
+simulates from its schematic, and it gave -6.4 dB, -5.9 dB and -9.1 dB in
+fast mode at tt, slow_cold and fast_hot on a patched copy with the drawn
+layouts.

@@ -46,38 +46,40 @@ typical whole-circuit run.
 ## 2 Results
 
 The table below is signoff's spec/table.md, with the row names added, from
-the clean-clone `.ci/run` of commit 60dd224 on 2026-12-23 (`signoff run
-signoff/agrelta.toml`, 8 cores). Every figure comes from the schematic, that
-is, from transistor-level netlists of the cells in spice/ with junction
-areas and estimated wire loads. No figure comes yet from the model or from an
-extracted layout. Every row that is not met or not measured stands in
-signoff/pending, except the start-up row, which section 2.1 explains.
+the clean-clone `.ci/run` of commit a5d25ab on 2026-12-23 (`signoff run
+signoff/agrelta.toml`, 8 cores). The first OTA's gain, margin and mismatch
+rows, the conversion and power rows and the start-up row ran on the
+extracted ota1, sc_integrator1 and integrator1 (capacitance only), with
+every other cell from its schematic. signoff's status column says "on the
+schematic" for every row because each bench also holds schematic cells.
+No figure comes from the model yet. Every row that is not met or not
+measured stands in signoff/pending.
 
-| Row | Description |  Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Description | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
-| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.343 | mV | tt | 0.343 | 0.343 | met on the schematic |
-| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.412 | mV | tt | 0.343 | 0.412 | met on the schematic |
-| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.412 | mV | fast_hot | 0.343 | 0.412 | met on the schematic |
-| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 |  | clocks |  |  |  | not measured |
-| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.1652 | mW | tt | 0.1652 | 0.1652 | met on the schematic |
-| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0827 | mW | tt | 0.0827 | 0.0827 | met on the schematic |
-| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.1652 | mW | tt | 0.1652 | 0.1652 | met on the schematic (stretch) |
-| ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 64.103 | dB | fast_hot | 64.103 | 66.259 | met on the schematic |
-| ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 62.191 | dB | fast_hot | 62.191 | 63.556 | met on the schematic |
-| ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 62.083 | dB | fast_hot | 62.083 | 65.493 | met on the schematic |
-| ota2_gain_low_power | second OTA with its CMFB, low-power bias (schematic) | at least 50 | 61.882 | dB | fast_hot | 61.882 | 63.978 | met on the schematic |
-| ota1_pm_differential_fast | first integrator, differential loop, fast-mode bias (extracted once drawn) | at least 60 | 88.152 | deg | fast_hot | 88.152 | 96.958 | met on the schematic |
-| ota1_pm_differential_low_power | first integrator, differential loop, low-power bias (extracted once drawn) | at least 60 | 87.135 | deg | fast_hot | 87.135 | 90.151 | met on the schematic |
-| ota1_pm_common_mode_fast | first integrator, common-mode loop through the CMFB, fast-mode bias (extracted once drawn) | at least 45 | 90.921 | deg | fast_hot | 90.921 | 94.171 | met on the schematic |
-| ota1_pm_common_mode_low_power | first integrator, common-mode loop through the CMFB, low-power bias (extracted once drawn) | at least 45 | 88.682 | deg | fast_hot | 88.682 | 94.17 | met on the schematic |
-| ota2_pm_differential_fast | second integrator, differential loop, fast-mode bias (schematic) | at least 60 | 86.323 | deg | fast_hot | 86.323 | 90.921 | met on the schematic |
-| ota2_pm_differential_low_power | second integrator, differential loop, low-power bias (schematic) | at least 60 | 86.172 | deg | fast_hot | 86.172 | 87.854 | met on the schematic |
-| ota2_pm_common_mode_fast | second integrator, common-mode loop through the CMFB, fast-mode bias (schematic) | at least 45 | 66.323 | deg | slow_cold | 66.323 | 68.564 | met on the schematic |
-| ota2_pm_common_mode_low_power | second integrator, common-mode loop through the CMFB, low-power bias (schematic) | at least 45 | 65.725 | deg | slow_cold | 65.725 | 68.067 | met on the schematic |
-| ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 64.805 | dB | slow_cold sample 12 | 64.805 | 66.332 | met on the schematic |
-| ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 62.364 | dB | slow_cold sample 20 | 62.364 | 64.004 | met on the schematic |
-| comparator_offset | one StrongARM comparator, untrimmed, magnitude, every sample (schematic) | at most 40 | 20.801 | mV | slow_cold sample 34 | 0.29297 | 20.801 | met on the schematic |
+| conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.481 | mV | tt | 0.481 | 0.481 | met on the schematic |
+| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
+| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.481 | mV | tt | 0.481 | 0.481 | met on the schematic |
+| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.481 | mV | slow_cold | 0.412 | 0.481 | met on the schematic |
+| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 | 7 | clocks | fast_hot | 5 | 7 | met on the schematic |
+| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.2006 | mW | tt | 0.2006 | 0.2006 | met on the schematic |
+| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0961 | mW | tt | 0.0961 | 0.0961 | met on the schematic |
+| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.2006 | mW | tt | 0.2006 | 0.2006 | met on the schematic (stretch) |
+| ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 61.43 | dB | fast_hot | 61.43 | 66.739 | met on the schematic |
+| ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 61.861 | dB | fast_hot | 61.861 | 64.354 | met on the schematic |
+| ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 58.499 | dB | fast_hot | 58.499 | 65.616 | met on the schematic |
+| ota2_gain_low_power | second OTA with its CMFB, low-power bias (schematic) | at least 50 | 62.687 | dB | fast_hot | 62.687 | 65.096 | met on the schematic |
+| ota1_pm_differential_fast | first integrator, differential loop, fast-mode bias (extracted once drawn) | at least 60 | 85.853 | deg | fast_hot | 85.853 | 91.762 | met on the schematic |
+| ota1_pm_differential_low_power | first integrator, differential loop, low-power bias (extracted once drawn) | at least 60 | 83.876 | deg | fast_hot | 83.876 | 85.608 | met on the schematic |
+| ota1_pm_common_mode_fast | first integrator, common-mode loop through the CMFB, fast-mode bias (extracted once drawn) | at least 45 | 85.972 | deg | slow_cold | 85.972 | 86.483 | met on the schematic |
+| ota1_pm_common_mode_low_power | first integrator, common-mode loop through the CMFB, low-power bias (extracted once drawn) | at least 45 | 84.73 | deg | slow_cold | 84.73 | 85.152 | met on the schematic |
+| ota2_pm_differential_fast | second integrator, differential loop, fast-mode bias (schematic) | at least 60 | 86.392 | deg | fast_hot | 86.392 | 90.916 | met on the schematic |
+| ota2_pm_differential_low_power | second integrator, differential loop, low-power bias (schematic) | at least 60 | 86.109 | deg | fast_hot | 86.109 | 87.835 | met on the schematic |
+| ota2_pm_common_mode_fast | second integrator, common-mode loop through the CMFB, fast-mode bias (schematic) | at least 45 | 65.696 | deg | slow_cold | 65.696 | 67.932 | met on the schematic |
+| ota2_pm_common_mode_low_power | second integrator, common-mode loop through the CMFB, low-power bias (schematic) | at least 45 | 64.608 | deg | slow_cold | 64.608 | 66.972 | met on the schematic |
+| ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 65.987 | dB | slow_cold sample 20 | 65.987 | 67.049 | met on the schematic |
+| ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 63.252 | dB | slow_cold sample 20 | 63.252 | 65.263 | met on the schematic |
+| comparator_offset | one StrongARM comparator, untrimmed, magnitude, every sample (schematic) | at most 40 | 10.644 | mV | slow_cold sample 9 | 0.097656 | 10.644 | met on the schematic |
 | sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 |  | dB |  |  |  | not measured |
 | sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 |  | dB |  |  |  | not measured |
 | sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -92,24 +94,24 @@ signoff/pending, except the start-up row, which section 2.1 explains.
 | flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-### 2.1 Start-up
+That run ended SIGNOFF FAIL on one item only: the planted circuit fault was
+then a patch to spice/ota1.spice, which no bench reads once ota1 is
+simulated from its layout, so it moved no row. The fault is now a patch to
+the bias cell (design note 20), checked by hand on the gain bench at the
+three corners, and has not yet run in a whole sign-off run.
+signoff/integrator1.toml ended SIGNOFF PASS in the same CI run: zero DRC
+errors in the kit's KLayout deck and Magic's rules, LVS matched for all
+three cells, its gain row at 61.43 dB (fast_hot) to 66.74 dB (extracted),
+and its layout fault caught by LVS.
 
-In that run the start-up bench ran past its 30-minute time-out while it
-shared the cores with the twelve whole-circuit runs, so the start-up row was
-not measured and the run ended SIGNOFF FAIL. The bench now has a 60-minute
-time-out. In the earlier sign-off run of commit 6d75312 the row was met at
-every corner, at 8 to 10 clocks against 32. Run alone on the current tree
-(`signoff sim signoff/agrelta.toml startup`, 7 min 14 s on 8 cores), the row
-was met at 8, 8 and 9 clocks at tt, slow_cold and fast_hot.
+### 2.1 Integrator swing and drawn area
 
-### 2.2 Flash threshold scale
-
-The quantizer bench (`signoff sim signoff/agrelta.toml quantizer`) puts the
-flash trip points at 1.22 times their nominal values at tt and up to 1.47
-times at slow_cold, from comparator kickback on the summing node, with the
-summer gain within 1.9 % of 1/4. No row judges it, and the converted value
-does not depend on it, but it widens the integrator swing (doc/design_notes.rst,
-note 8). It is not fixed yet.
+In the same run the v1 peaks of the twelve whole-circuit runs were 0.236 V
+to 0.332 V and the v2 peaks 0.141 V to 0.174 V, inside the ±0.4 V that the
+gain rows cover, where the first landing's v2 reached 0.49 V at slow_cold.
+signoff gives the drawn areas as 16557 um² for ota1, 11679 um² for
+sc_integrator1 and 31273 um² for the integrator1 assembly
+(doc/integrator1_layout.png).
 
 ## 3 Pins
 
