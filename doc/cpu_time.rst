@@ -147,9 +147,9 @@ of wall time.
 
 The sign-off run starts the twelve whole-circuit runs, the six start-up runs
 and the block benches together, about twenty runs on the 8 cores, twice the
-load of the runs above. The modulator time-out is therefore 100 minutes and
-the start-up time-out 60 minutes, about 1.5 times twice the measured wall
-times. The CPU budget built from these figures is given below.
+load of the runs above. The time-outs were first set to 100 minutes and
+60 minutes from these figures, and section 6 gives those taken from the CI
+run. The CPU budget built from these figures is given below.
 
 .. list-table::
    :header-rows: 1
