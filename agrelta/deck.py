@@ -95,7 +95,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0, trtol=TRTOL):
+def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0):
     """Write the deck of one run; the clock starts at the end of the supply ramp.
 
     reset is a list of (time, level) points of RST_N in volts. A ramp of zero
@@ -118,7 +118,7 @@ def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0, trtol=TRTOL):
         start=ramp, high=period / 2 - 1e-9, period=period, lp=supply(vdd) if mode == "low_power" else 0,
         reset=pwl(reset),
         early=ramp + period / 2 + 0.5e-9, late=ramp + period / 2 + 2e-9,
-        rise_early=ramp + 0.3e-9, rise_late=ramp + 1.6e-9, trtol=trtol,
+        rise_early=ramp + 0.3e-9, rise_late=ramp + 1.6e-9, trtol=TRTOL,
         step=period / STEPS_PER_CLOCK, stop=ramp + clocks * period, uic=" uic" if ramp > 0 else "",
         saved=" ".join(saved), data=values["folder"] / f"{name}.data"))
     return deck
