@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from agrelta import deck, levels, ngspice
+from agrelta import deck, levels, model, ngspice
 
 INPUTS = {"pos": 0.5, "neg": -0.5}
 RESET_CLOCKS = 2
@@ -70,6 +70,16 @@ def swing(data, period):
     return v1, v2
 
 
+def model_value(loop, value, seed=1):
+    """Windowed value of the model from reset, its codes aligned with DOUT.
+    DOUT shows a decision one clock later, and the loop starts at the release
+    of RST_N."""
+    codes, _ = model.dc_codes(loop, value, CLOCKS, seed)
+    lead = RESET_CLOCKS + 1
+    aligned = np.concatenate([np.zeros(lead, dtype=int), codes[:CLOCKS - lead]])
+    return levels.windowed_value(aligned)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-circuit runs of the modulator")
     parser.add_argument("--modes", default=",".join(deck.MODES))
@@ -81,7 +91,14 @@ def main(argv=None):
     for mode, sign in runs:
         path = write_deck(values, mode, sign)
         processes[(mode, sign)] = ngspice.start(path, path.with_suffix(".log"))
-    cpu = ngspice.wait(list(processes.values()))
+
+    # Nominal block runs of the model, one at a time beside the transients
+    loops_path = values["folder"] / "model_loops.json"
+    blocks_run = ngspice.start_command([sys.executable, "-m", "agrelta.blocks", str(loops_path), "--workers", "1"],
+                                       values["folder"] / "blocks.log", deck.ROOT)
+    cpu = ngspice.wait(list(processes.values()) + [blocks_run])
+    loops = json.loads(loops_path.read_text())
+    print(f"cpu_blocks_s = {cpu[blocks_run.pid]:.1f}")
 
     record = {}
     for mode in options.modes.split(","):
@@ -109,6 +126,13 @@ def main(argv=None):
             print(f"v1_peak_from_reset_{name}_v = {record[name]['v1_peak_from_reset_v']:.4f}")
             print(f"cpu_{name}_s = {record[name]['cpu_s']:.1f}")
         print(f"error_{mode}_mv = {1e3 * worst_error(converted):.3f}")
+        loop = model.loop_from_record(loops[mode])
+        distances = []
+        for applied, value in converted:
+            predicted = model_value(loop, applied)
+            distances.append(abs(predicted - value))
+            print(f"model_{mode}_{'pos' if applied > 0 else 'neg'}_mv = {1e3 * predicted:.3f}")
+        print(f"agreement_{mode}_mv = {1e3 * max(distances):.3f}")
         print(f"power_{mode}_mw = {1e3 * float(np.mean(powers)):.4f}")
     (values["folder"] / "modulator.json").write_text(json.dumps(record, indent=1))
     return 0

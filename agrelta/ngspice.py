@@ -26,6 +26,15 @@ def start(deck, log):
     return process
 
 
+def start_command(arguments, log, folder):
+    """Start a helper command beside the ngspice runs; wait() takes it too."""
+    handle = open(log, "w")
+    process = subprocess.Popen(arguments, stdout=handle, stderr=subprocess.STDOUT, cwd=str(folder))
+    process.log_handle = handle
+    process.started = time.time()
+    return process
+
+
 def wait(processes):
     """Wait for every run; return CPU seconds by pid, and raise on any failed run."""
     cpu = {}
