@@ -158,9 +158,9 @@ set supply = "$&supply"
 * Trip points
 * ===========================================================================
 * Every search vector lives in the constants plot, which each transient
-* can still reach. One strobe a run, with T taken 11 ns after the edge,
-* twice the slowest decision seen at slow_cold. A step cap of 0.2 ns moved
-* the low-power trip points by 0.5 mV, 0.1 ns matched 0.05 ns.
+* can still reach. One strobe a run, with T taken 8 ns after the edge. The
+* slowest decision seen at slow_cold took 5.6 ns. A step cap of 0.2 ns
+* moved the low-power trip points by 0.5 mV, while 0.1 ns matched 0.05 ns.
 
 setplot const
 let centre = vector(8) * 0
@@ -188,7 +188,7 @@ foreach mode 0 1
       alter vup$j dc = $&plus
       alter vun$j dc = $&minus
     end
-    tran 0.1n 12n
+    tran 0.1n 9n
     foreach j 1 2 3 4 5 6 7
       let tval = v(t$j)[length(v(t$j)) - 1]
       if $side < 0 and tval > half
@@ -215,7 +215,7 @@ foreach mode 0 1
       alter vup$j dc = $&plus
       alter vun$j dc = $&minus
     end
-    tran 0.1n 12n
+    tran 0.1n 9n
     foreach j 1 2 3 4 5 6 7
       let tval = v(t$j)[length(v(t$j)) - 1]
       if tval > half
