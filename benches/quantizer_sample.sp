@@ -7,7 +7,10 @@
 
 .param strobe = 1n
 
-.options noinit
+* Most operating points of this deck fail plain Newton iteration and end in
+* gmin stepping, so the plain attempt is skipped. A mismatch sample at
+* slow_cold then took 12 % less CPU time with the same printed values.
+.options noinit noopiter
 
 * ===========================================================================
 * Sources
