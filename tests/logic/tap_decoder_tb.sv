@@ -1,13 +1,14 @@
 // ---------------------------------------------------------------------------
 // tap_decoder_tb.sv
-// Exhaustive self-checking bench of the tap decoder
+// Self-checking bench of the tap decoder
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module tap_decoder_tb;
 
-    localparam int SETTLE = 20;
+    localparam int SETTLE   = 20;
+    localparam int SWEEP_MV = 1000;
 
     logic [7:1] T;
     logic       CLK;
@@ -24,8 +25,28 @@ module tap_decoder_tb;
     tap_decoder dut (.T(T), .CLK(CLK), .RST_N(RST_N), .SEL(SEL), .DOUT(DOUT));
 
     // -----------------------------------------------------------------------
+    // Quantizer model
+    // -----------------------------------------------------------------------
+    // Seven ideal comparators with their thresholds at (2j - 8)/7 V of the
+    // differential input.
+
+    function automatic real threshold(int j);
+        return (2.0 * j - 8.0) / 7.0;
+    endfunction
+
+    function automatic logic [7:1] quantize(real volts);
+        logic [7:1] bits;
+        for (int j = 1; j < 8; j++)
+            bits[j] = volts > threshold(j);
+        return bits;
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Reference
     // -----------------------------------------------------------------------
+    // The select marks the top of the highest pair of adjacent ones, with a
+    // constant one below T1, so a lone one above a zero is ignored. DOUT is
+    // the ones count, so a bubble can make the two codes differ.
 
     function automatic logic [7:0] expected_select(logic [7:1] bits);
         logic [8:0] level;
@@ -36,9 +57,24 @@ module tap_decoder_tb;
         return 8'b1;
     endfunction
 
+    function automatic int select_code(logic [7:0] select);
+        for (int k = 0; k < 8; k++)
+            if (select[k] === 1'b1)
+                return k;
+        return -1;
+    endfunction
+
     function automatic bit is_thermometer(logic [7:1] bits);
         return bits == 7'((1 << $countones(bits)) - 1);
     endfunction
+
+    function automatic int distance(int a, int b);
+        return a > b ? a - b : b - a;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Checks
+    // -----------------------------------------------------------------------
 
     task automatic check(string what, bit pass);
         checks++;
@@ -46,6 +82,33 @@ module tap_decoder_tb;
             failures++;
             $display("FAIL %s: T=%b SEL=%b DOUT=%0d", what, T, SEL, DOUT);
         end
+    endtask
+
+    // Unknown output bits
+    task automatic count_unknown_outputs();
+        for (int j = 0; j < 8; j++)
+            unknown_after_reset += $isunknown(SEL[j]);
+        for (int j = 0; j < 3; j++)
+            unknown_after_reset += $isunknown(DOUT[j]);
+    endtask
+
+    // T changes after the falling CLK edge, as the strobed comparators drive it
+    task automatic convert(logic [7:1] bits, string what);
+        T = bits;
+        #SETTLE;
+        count_unknown_outputs();
+        check({what, ": SEL known"}, !$isunknown(SEL));
+        check({what, ": select rule"}, SEL === expected_select(bits));
+        check({what, ": DOUT held until the rising edge"}, DOUT === previous);
+
+        CLK = 1'b1;
+        #SETTLE;
+        count_unknown_outputs();
+        check({what, ": DOUT is the ones count"}, DOUT === 3'($countones(bits)));
+
+        CLK = 1'b0;
+        #SETTLE;
+        previous = 3'($countones(bits));
     endtask
 
     // -----------------------------------------------------------------------
@@ -62,18 +125,22 @@ module tap_decoder_tb;
         RST_N = 1'b0;
         T     = '0;
         #SETTLE;
-        for (int j = 0; j < 8; j++)
-            unknown_after_reset += $isunknown(SEL[j]);
-        for (int j = 0; j < 3; j++)
-            unknown_after_reset += $isunknown(DOUT[j]);
+        count_unknown_outputs();
         check("reset clears DOUT", DOUT === 3'd0);
+        CLK = 1'b1;
+        #SETTLE;
+        count_unknown_outputs();
+        check("held in reset over a rising edge", DOUT === 3'd0);
+        CLK = 1'b0;
         RST_N = 1'b1;
         #SETTLE;
+        count_unknown_outputs();
 
         // Every input pattern
         for (int pattern = 0; pattern < 128; pattern++) begin
             T = 7'(pattern);
             #SETTLE;
+            count_unknown_outputs();
             check("SEL known", !$isunknown(SEL));
             check("at most one select", $countones(SEL) <= 1);
             check("select rule", SEL === expected_select(T));
@@ -83,6 +150,7 @@ module tap_decoder_tb;
 
             CLK = 1'b1;
             #SETTLE;
+            count_unknown_outputs();
             check("DOUT known", !$isunknown(DOUT));
             check("DOUT is the ones count", DOUT === 3'($countones(T)));
             $display("vector %b %b %0d", T, SEL, DOUT);
@@ -93,8 +161,44 @@ module tap_decoder_tb;
             previous = 3'($countones(T));
         end
 
+        // Quantizer sweep over the full scale in 1 mV steps. The steps sit
+        // half a millivolt off the grid so that none lands on a threshold, and
+        // the code is then the index of the nearest DAC level.
+        for (int millivolts = -SWEEP_MV; millivolts < SWEEP_MV; millivolts++) begin
+            real volts;
+            int  code;
+            volts = (millivolts + 0.5) / 1000.0;
+            code  = int'((7.0 * volts + 7.0) / 2.0);
+            code  = code < 0 ? 0 : code > 7 ? 7 : code;
+
+            convert(quantize(volts), "sweep");
+            check("sweep: select of the nearest level", SEL === 8'(1) << code);
+            check("sweep: DOUT of the nearest level", DOUT === 3'(code));
+        end
+
+        // Single and double bubbles on every thermometer code
+        for (int ones = 0; ones < 8; ones++) begin
+            logic [7:1] code;
+            code = 7'((1 << ones) - 1);
+            for (int first = 1; first < 8; first++) begin
+                logic [7:1] bubbled;
+                bubbled = code ^ (7'(1) << (first - 1));
+                convert(bubbled, "single bubble");
+                check("single bubble: exactly one select", $countones(SEL) == 1);
+                check("single bubble: select and DOUT within one level",
+                      distance(select_code(SEL), int'(DOUT)) <= 1);
+
+                for (int second = first + 1; second < 8; second++) begin
+                    bubbled = code ^ (7'(1) << (first - 1)) ^ (7'(1) << (second - 1));
+                    convert(bubbled, "double bubble");
+                    check("double bubble: exactly one select", $countones(SEL) == 1);
+                end
+            end
+        end
+
         // Asynchronous clear with the clock held
         T = 7'b1111111;
+        #SETTLE;
         CLK = 1'b1;
         #SETTLE;
         CLK = 1'b0;
@@ -102,9 +206,11 @@ module tap_decoder_tb;
         check("DOUT before clear", DOUT === 3'd7);
         RST_N = 1'b0;
         #SETTLE;
+        count_unknown_outputs();
         check("asynchronous clear", DOUT === 3'd0);
         CLK = 1'b1;
         #SETTLE;
+        count_unknown_outputs();
         check("held in reset", DOUT === 3'd0);
         CLK = 1'b0;
         RST_N = 1'b1;
