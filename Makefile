@@ -15,6 +15,7 @@ export TMPDIR ?= /tmp
 all: netlist
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/crossings.mk
 
 spice/tap_decoder.spice: | $(VENV)/.done
