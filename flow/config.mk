@@ -15,9 +15,12 @@ export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 # Corners
 # ---------------------------------------------------------------------------
 # The flow repairs every corner listed here, so both extremes are loaded.
-# Setup repair aims 0.4 ns past zero, because the select path loses part of
-# its margin to the routed wires.
+# They are the kit's Liberty views nearest to slow_cold (ss, 1.62 V, -40 C)
+# and fast_hot (ff, 1.98 V, 125 C), which has no ff view above 100 C. Setup
+# repair aims 0.4 ns past zero, because the select path loses part of its
+# margin to the routed wires.
 
+PDK_ROOT                  ?= /opt/pdk
 CELL_LIBRARY              := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(CELL_LIBRARY)/sky130_fd_sc_hd__ss_n40C_1v60.lib

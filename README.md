@@ -153,8 +153,9 @@ redraws doc/integrator1_layout.png, `make crossings` runs the block benches
 at the crossing corners (doc/crossings.rst), `make ladder-mismatch` runs the
 reference strings over 40 mismatch samples (doc/ladder_mismatch.rst), and
 `make startup-stuck` runs the start-up bench on a copy with the integrators
-held in reset. `make histograms` redraws
-doc/integrator_histograms.png from the last `make run`. doc/cpu_time.rst
+held in reset. `make flow` takes the tap decoder through the stock OpenROAD
+flow under build/flow and prints its violations and slacks. `make histograms`
+redraws doc/integrator_histograms.png from the last `make run`. doc/cpu_time.rst
 records the CPU time of the whole-circuit run and of CI.
 
 ## 5 Contents
@@ -166,9 +167,10 @@ The repository is laid out as below.
 | spice/       | one cell a file, the leaves and the parents integrator1, integrator2, quantizer and agrelta |
 | rtl/         | tap_decoder.sv, from which `make netlist` writes spice/tap_decoder.spice with Yosys on kit cells |
 | benches/     | ngspice decks of the block benches and the start-up bench |
-| agrelta/     | whole-circuit deck, modulator and start-up measurements, with unit tests |
+| agrelta/     | whole-circuit deck, modulator and start-up measurements, the logic bench and flow commands, with unit tests |
+| flow/        | stock OpenROAD flow settings, timing constraints and the one-corner timing script of the tap decoder |
 | layout/      | klayout.db script of the drawn first integrator and its picture |
 | crossings/   | corners at the crossings of the specification's ranges |
 | signoff/     | sign-off configuration, the project's copy of the locked limits, and the pending list |
 | doc/         | design review, design notes, CPU times, crossings, reference mismatch, the integrator histograms and the layout picture |
-| tests/       | unit tests of the measurements, the exhaustive decoder test, planted faults (faults/) and the stuck start-up case (cases/) |
+| tests/       | unit tests of the measurements, the decoder bench, planted faults (faults/) and the stuck start-up case (cases/) |
