@@ -25,6 +25,9 @@ GAIN = re.compile(r"^mode (\d) stage (\d) clock \d+: vout (\S+) vin \S+ gain (\S
 SETTLING = re.compile(r"^settling mode (\d) step (\S+) error (\S+)", re.M)
 TAP = re.compile(r"^tap (\d+) (\S+)", re.M)
 TRIP = re.compile(r"^trip mode (\d) comparator (\d) (\S+)", re.M)
+# The quantizer deck pauses its transient with stop, which ngspice reports as
+# an interrupted simulation, so only error lines and failed steps count here.
+FAILURE = re.compile(r"(?im)^(\s*error\b.*|.*\berror:.*|.*timestep too small.*|.*could not find.*)$")
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$", re.M)
 
 LADDER_NOISE = """\
@@ -96,7 +99,7 @@ def run_all(decks, workers):
             code = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
                                   cwd=path.parent).returncode
         text = log.read_text(errors="replace")
-        found = ngspice.ERROR_PATTERN.search(text)
+        found = FAILURE.search(text)
         if code != 0 or found:
             reason = found.group(0).strip() if found else f"exit code {code}"
             raise ngspice.SimulationError(f"{log}: {reason}")
