@@ -145,10 +145,11 @@ foreach mode 0 1
   alterparam cmc0 = $&vref_op
   reset
 
-  * Set options after the last reset, which drops them. At the default
-  * reltol the errors scattered by 5 uV. The 4 ns and 8 ns step limits moved
-  * no error by more than 1 uV against 2 ns and 4 ns.
-  option reltol=1e-4
+  * Set options after the last reset, which drops them. With reltol at 5e-5
+  * and step limits of 4 ns and 8 ns, every error stayed within 1 uV of a run
+  * at 1e-6 with 1 ns and 2 ns, which took three times the CPU time. At 1e-4
+  * the errors moved by up to 5 uV at slow_cold.
+  option reltol=5e-5
   let tstop = 46.5 * 312.5e-9 * (1 + 3*$mode)
   let tmax = 4e-9 * (1 + $mode)
   tran 1n $&tstop 0 $&tmax
