@@ -135,7 +135,8 @@ def need(found, name, source):
 
 
 def gain_table(log, mode, source):
-    """Lower of the two input common modes' gains, at the middle of each output step."""
+    """Lower of the two input common modes' gains, at the middle of each output
+    step, and the widest output that the walk reached."""
     readings = {}
     for found_mode, stage, output, gain_db in GAIN.findall(log):
         if int(found_mode) == mode:
@@ -151,7 +152,8 @@ def gain_table(log, mode, source):
     output = np.mean(outputs, axis=0)
     gain_db = np.min(gains, axis=0)
     order = np.argsort(output)
-    return output[order], 10 ** (gain_db[order] / 20)
+    extent = max(abs(reading) for steps in readings.values() for reading, _ in steps)
+    return output[order], 10 ** (gain_db[order] / 20), extent
 
 
 def settling_table(log, mode, source):
@@ -236,11 +238,13 @@ def loops(values, log, samples=SAMPLES):
                               + model.white_equivalent(ota1_uv * 1e-6) + model.white_equivalent(ladder_v))
         second_noise = np.sqrt(model.sampled_ktc(model.CS2, temperature) + model.white_equivalent(ota2_uv * 1e-6))
 
-        output, gain = gain_table(log["ota1_gain"], index, "ota1_gain")
+        # The gain walk ends at the swing that the gain rows hold, so the first
+        # integrator clips there, although the OTA itself swings further.
+        output, gain, extent = gain_table(log["ota1_gain"], index, "ota1_gain")
         steps, errors = settling_table(log["ota1_settling"], index, "ota1_settling")
-        first = model.Integrator(output, gain, model.PARASITIC1, float(np.max(np.abs(output))), steps, errors)
-        output, gain = gain_table(log["ota2_gain"], index, "ota2_gain")
-        second_integrator = model.Integrator(output, gain, model.PARASITIC2, float(np.max(np.abs(output))))
+        first = model.Integrator(output, gain, model.PARASITIC1, extent, steps, errors)
+        output, gain, extent = gain_table(log["ota2_gain"], index, "ota2_gain")
+        second_integrator = model.Integrator(output, gain, model.PARASITIC2, extent)
 
         # Quantizer trip points are read in fast mode; each mode's samples
         # move them by their own offset at U against the fast-mode nominal.

@@ -33,7 +33,8 @@ def sample_log(offset=0.0, taps=True, trips=True):
 # ---------------------------------------------------------------------------
 
 def test_gain_table_takes_the_lower_stage_and_mid_steps():
-    output, gain = blocks.gain_table(gain_log({0: [60, 62, 64, 66, 64, 62, 60]}), 0, "test")
+    output, gain, extent = blocks.gain_table(gain_log({0: [60, 62, 64, 66, 64, 62, 60]}), 0, "test")
+    assert extent == pytest.approx(0.3)
     assert np.allclose(20 * np.log10(gain), [60, 62, 64, 66, 64, 62, 60])
     assert output[0] == pytest.approx(-0.3)
     assert output[1] == pytest.approx(-0.25)
@@ -41,7 +42,7 @@ def test_gain_table_takes_the_lower_stage_and_mid_steps():
 
 def test_gain_table_of_the_other_mode_is_its_own():
     text = gain_log({0: [60, 60, 60, 60], 1: [50, 51, 52, 53]})
-    _, gain = blocks.gain_table(text, 1, "test")
+    _, gain, _ = blocks.gain_table(text, 1, "test")
     assert 20 * np.log10(gain[0]) == pytest.approx(50)
 
 
