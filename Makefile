@@ -10,7 +10,7 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms layout layout-picture ladder-mismatch startup-stuck clean
+.PHONY: all run test signoff histograms layout layout-picture ladder-mismatch startup-stuck model-plots clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ signoff: $(VENV)/.done netlist layout
 # Integrator output histograms from the last typical run of `make run`
 histograms: $(VENV)/.done
 	$(PYTHON) doc/plots/histograms.py build/signoff/agrelta.sim.modulator/spec/modulator/tt doc/integrator_histograms.png
+
+# Model spectra, SNDR against level and histograms from a typical model run
+model-plots: $(VENV)/.done netlist layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt
+	$(PYTHON) doc/plots/model_plots.py build/signoff/model_tt/spec/model/tt doc
 
 # ---------------------------------------------------------------------------
 # Drawn first integrator

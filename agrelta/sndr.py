@@ -44,6 +44,7 @@ def main(argv=None):
         print(f"v2_peak_{mode}_v = {max(peaks[1, 0], np.max(comparator_peaks[1])):.4f}")
         for name, figure in found["noise"].items():
             print(f"{name.replace('_uv', '')}_{mode}_uv = {figure:.2f}")
+        print(f"in_band_noise_{mode}_uv = {found['noise']['input_rms_uv'] / np.sqrt(model.OSR):.2f}")
         print(f"cpu_model_{mode}_s = {time.process_time() - started:.1f}")
 
         np.savetxt(values["folder"] / f"codes_{mode}.txt", codes[:, 0], fmt="%d")

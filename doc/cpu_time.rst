@@ -197,3 +197,49 @@ after about 84 minutes. The time-outs are now 90 minutes for the start-up
 bench and 130 minutes for the modulator bench, 1.5 times those wall times.
 The CI is thus near 90 minutes, at the limit of the 90-minute hold, and the
 total CPU of that run was not measured.
+
+The landed CI run of commit 6e2496a passed in 4528 s (75 minutes). Its
+CPU total and its split were not recorded.
+
+7. Model, logic and flow benches
+--------------------------------
+
+The model, the logic bench and the stock flow add the runs below, measured
+in design runs of ``signoff sim`` on commits 2d28b46 and dad4b58, each
+beside three to eight other ngspice runs on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - Wall
+   * - model bench, block runs of one corner (three at a time)
+     - 1083 s to 1549 s
+     - 394 s to 665 s
+   * - model bench, the model of one mode (80 samples, sweep)
+     - about 15 s
+     -
+   * - modulator bench, block runs beside the four transients (one at a
+       time), tt
+     - 599 s
+     - inside the transients' 1596 s
+   * - quantizer_sample bench, one corner
+     - about 15 s
+     -
+   * - ota1_settling bench, one corner
+     - 42 s to 49 s
+     -
+   * - flow bench
+     - about 95 s
+     - about 95 s
+   * - logic bench
+     - about 1 s
+     -
+
+At three corners the model bench adds about 75 CPU minutes, the modulator's
+block runs about 30, and the planted ladder fault runs the model bench at
+three corners once more, about 75. That is about 180 CPU minutes on top of
+the 505 of section 5, and the fault's model runs come after the clean
+sign-off items unless signoff overlaps them. No whole CI run of these
+benches had been timed when this was written.

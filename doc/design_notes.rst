@@ -276,3 +276,63 @@ bias cell (the VCN self-cascode diode drawn to VSS), which the gain bench
 simulates from its schematic, and it gave -6.4 dB, -5.9 dB and -9.1 dB in
 fast mode at tt, slow_cold and fast_hot on a patched copy with the drawn
 layouts.
+
+21. Paused transients read as failures
+--------------------------------------
+
+The first model bench at tt stopped on the quantizer deck, because that deck
+pauses its transient with ``stop when`` and ngspice then prints "simulation
+interrupted", which the whole-circuit error pattern counts as a failure. The
+block runs of agrelta/blocks.py now fail only on error lines, failed time
+steps and missing models or cells.
+
+22. Model clipped inside the gain walk
+--------------------------------------
+
+The first full model run at tt gave 71.0 dB in low-power mode for the worst
+of 40 comparator samples, 12 dB below the nominal loop. The first
+integrator clipped at the widest middle point of the gain readings, 0.35 V,
+not at the 0.4 V that the walk reaches, and the worst sample's larger
+quantization error drove v1 to that clip. Without the clip the same sample
+gave 83.7 dB. The integrator now clips at the walk's extent of 0.4 V, which
+is still short of the OTA's own swing because no bench walks further.
+
+23. Settling read against a leaking hold
+----------------------------------------
+
+The first settling deck took the settled output at the end of the next hold
+clock. Every error came out positive, 80 uV to 370 uV whatever the sign of
+the step, because the first integrator leaks about 540 ppm of v1 a clock
+through its finite gain and moves about -45 uV a clock by charge injection.
+The deck now reads v1 at the same phase-1 instant in three hold clocks and
+extrapolates back, which leaves errors of 2 uV or less. An ``option
+reltol`` set before ``reset`` is dropped by ngspice (settling runs with
+1e-5 and 1e-6 there gave the same time points and values), so the settling
+deck sets it after its last reset. The gain decks also set it before their
+reset and so run at the default tolerance. A copy of the ota1_gain deck
+with the option after its reset gave 65.91 dB and 63.97 dB at tt (extracted
+ota1) against 65.88 dB and 63.97 dB, at twice the CPU time, so the gain
+decks were left as they are. The other corners were not compared.
+
+24. Stock flow of the tap decoder
+---------------------------------
+
+Port buffering in the stock flow put delay cells on the decoder's ports,
+which took 0.9 ns of the 2 ns select budget at the slow corner, so the flow
+is given buf_2 as its port buffer. A zero input delay on RST_N gave a
+removal slack of -0.66 ns, and RST_N is declared a false path because it is
+released with no relation to CLK and DOUT reloads at every rising edge. In
+the logic bench, T changed in the same time step as the rising CLK edge and
+the gate netlist captured the previous count, so T now settles before the
+edge, and the quantizer sweep is offset by half a millivolt so that it never
+lands on the 0 V threshold.
+
+25. Quantizer sample run time
+-----------------------------
+
+The first quantizer sample deck took 36 s to 41 s of CPU a sample with a
+0.05 ns step cap over 20 ns a decision. A 0.1 ns cap over 9 ns gave the same
+trip points at slow_cold and at most one 49 uV bisection step apart at tt,
+while 0.2 ns moved the low-power trip points by 0.5 mV. Skipping the plain
+Newton attempt of each operating point (``.options noopiter``) saved 12 %
+more, which brings a sample to about 15 s.

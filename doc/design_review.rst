@@ -98,14 +98,16 @@ README. Every figure in it comes from the schematic.
      - Four concurrent whole-circuit runs; offset by bisection; faults on
        short benches; CI budget reset from a timed run.
      - CPU times recorded in the datasheet.
-     - recorded in doc/cpu_time.rst
+     - recorded in doc/cpu_time.rst and the datasheet; faults aim at the
+       gain bench, the model bench and the logic bench
    * - 8
      - A configuration of kind models runs no DRC, LVS or extraction, so the
        drawn integrator and its layout fault are never checked.
      - high
      - The drawn cells get a configuration of kind analog.
      - analog configuration and its layout fault.
-     - not built; listed in signoff/pending
+     - signoff/integrator1.toml SIGNOFF PASS in the CI run of a5d25ab,
+       layout fault caught
    * - 9
      - A reset switch across Ci ties the OTA inputs to VCMO, out of the
        PMOS pair's range at slow_cold.
@@ -119,7 +121,8 @@ README. Every figure in it comes from the schematic.
      - medium
      - Each ladder unit is a series-parallel array of separate instances.
      - model ladder-mismatch SNDR rows.
-     - model not built; listed in signoff/pending
+     - model bench, worst of 40 ladder samples 77.26 dB to 79.55 dB over the
+       corners and modes (sim on commit 2d28b46), stretch rows met
    * - 11
      - A finer threshold string across ladder nodes 11 to 17 is in parallel
        with six ladder units and bends the DAC levels by 10 mV to 11 mV, a
@@ -129,8 +132,10 @@ README. Every figure in it comes from the schematic.
        thresholds need another scale, they come from a separate string
        across the reference rails.
      - quantizer bench; model SNDR rows with schematic DAC levels.
-     - handled by design: no resistor string other than the ladder touches
-       the taps, read in spice/ladder.spice and spice/quantizer.spice
+     - no resistor string other than the ladder touches the taps (read in
+       spice/ladder.spice and spice/quantizer.spice); the model bench takes
+       the dac_levels deck's levels and met the SNDR rows at every corner
+       (sim on commit 2d28b46)
    * - 12
      - Phase margin read only at zero differential output misses the
        cascodes' change at +-0.4 V, where the common-mode margin can fall
@@ -150,7 +155,7 @@ README. Every figure in it comes from the schematic.
      - integrator1 is drawn as one cell that places and routes both leaves,
        and DRC, LVS and extraction run on it.
      - analog configuration of integrator1.
-     - not built; listed in signoff/pending
+     - signoff/integrator1.toml SIGNOFF PASS in the CI run of a5d25ab
 
 2. Review of the first landing
 ------------------------------
@@ -280,3 +285,36 @@ points lie within 2 % of nominal at each corner, so finding 17's scale error
 is mended. The remaining bend comes from the two rail codes and is listed in
 signoff/pending (design note 17). The v1 and v2 peaks of the whole-circuit
 runs are given in the README from the CI run.
+
+4. State after the model
+------------------------
+
+The model bench (agrelta/sndr.py) runs its own block decks at each corner
+and met every SNDR row with the schematic DAC levels and the worst of 40
+comparator samples, 82.12 dB at worst (low power, tt), in design runs on
+commit 2d28b46. The table below names the run that now covers the findings
+that turn on the SNDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Covering run
+     - State
+   * - 14, DAC taps kicked by the comparators
+     - dac_levels deck inside the model bench at each corner
+     - levels within 0.5 mV of their taps, bend 0.18 mV at tt (aim 0.1 mV,
+       listed in signoff/pending); SNDR rows met
+   * - 15, first OTA noise
+     - ota1_noise deck inside the model bench
+     - 9.9 uV to 13.2 uV rms over the corners and modes, kT/C dominates the
+       in-band estimate
+   * - 17, trip points and swing
+     - quantizer and quantizer_sample decks inside the model bench; v1 and
+       v2 peaks of the model at -3 dBFS
+     - nominal peaks 0.286 V (v1) and 0.147 V (v2) at tt; the worst
+       low-power sample reaches the 0.4 V clip at slow_cold, listed in
+       signoff/pending
+   * - 10, ladder unit matching
+     - ladder taps of the 40 quantizer samples in the model bench
+     - stretch rows met, 77.26 dB at worst

@@ -1,0 +1,486 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst
+.. Agrelta modulator datasheet
+.. ---------------------------------------------------------------------------
+
+Agrelta datasheet
+=================
+
+1. Description
+--------------
+
+Agrelta is a second-order, input-feedforward, 3-bit switched-capacitor
+delta-sigma modulator on the SKY130 1.8 V devices, for bridge and shunt
+sensor signals. It converts a ±1.0 V differential input at an oversampling
+ratio of 64 in a fast mode (25 kHz band, 3.2 MHz clock) or a low-power mode
+(6.25 kHz band, 0.8 MHz clock, OTA bias cut by four) chosen by the static
+pin LP. Two delaying integrators with unity coefficients feed a passive
+summer that adds the input and the two integrator outputs in the ratio
+1 : 2 : 1. Seven preamplified StrongARM comparators quantise the sum, and a
+28-unit res_high_po ladder returns the decision to the first integrator.
+Because the input reaches the quantizer directly, the integrators carry
+only shaped quantization error and the OTAs need only a ±0.4 V differential
+swing.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+   INP, INN ──┬────────────────────────────────────────────┐ x (1)
+              │  ┌─────────────┐ v1  ┌─────────────┐ v2  ┌─▼──────┐  U  ┌────────────┐
+              └─►│ integrator1 ├──┬─►│ integrator2 ├────►│ summer ├────►│ comparator │
+                 └──────▲──────┘  │  └─────────────┘ (1) │ 1:2:1  │     │ x 7        │
+                        │         └───────────────────────►        │     └─────┬──────┘
+                        │ DACP, DACN                  (2)  └────────┘           │ T1..T7
+                 ┌──────┴───────┐   taps   ┌────────┐                   ┌──────▼──────┐
+                 │ dac_switches │◄─────────┤ ladder │                   │ tap_decoder ├──► DOUT[2:0]
+                 └──────▲───────┘          └────────┘                   └──────┬──────┘
+                        └──────────────── SEL0..SEL7 ──────────────────────────┘
+
+2. Pins
+-------
+
+The top cell ``agrelta`` has the pins in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - INP, INN
+     - analog in
+     - ±1.0 V differential full scale, common mode VDD/2 ± 0.1 V, source
+       1 kOhm per side or less
+   * - VREFP, VREFN
+     - analog in
+     - DAC reference rails, VREFP - VREFN = 1.0 V, centred on VDD/2
+   * - IBIAS
+     - analog in
+     - 10 uA master bias current into the pin
+   * - CLK
+     - digital in
+     - 3.2 MHz or 0.8 MHz, 50 % duty, phase 1 while high
+   * - LP
+     - digital in
+     - static, high selects low-power mode
+   * - RST_N
+     - digital in
+     - low clears DOUT and shorts each OTA's outputs together and its inputs
+       together
+   * - DOUT0 to DOUT2
+     - digital out
+     - binary code k = 0 to 7 for the level (2k - 7)/7 of the reference
+       span, updated on each rising CLK edge
+
+3. Operating conditions
+-----------------------
+
+Every figure below holds over the conditions in this table. The corners of
+the sign-off are tt (1.8 V, 27 C), slow_cold (ss devices, 1.62 V, -40 C,
+high R and C) and fast_hot (ff devices, 1.98 V, 125 C, low R and C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Clock, fast mode
+     -
+     - 3.2 MHz
+     -
+   * - Clock, low-power mode
+     -
+     - 0.8 MHz
+     -
+   * - Reference span VREFP - VREFN
+     -
+     - 1.0 V
+     -
+   * - Master bias into IBIAS
+     -
+     - 10 uA
+     -
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification with its worst figure
+over the three corners. The source column says whether the figure comes
+from the model, the schematic or the extracted first integrator, and which
+run made it. The runs are the clean-clone CI of commit a5d25ab (``signoff
+run signoff/agrelta.toml``), design runs of ``signoff sim
+signoff/agrelta.toml BENCH --corner C --samples 0`` on commit 2d28b46 (one
+per corner, named "sim"), and ``signoff sim`` of the logic and flow
+benches on the code that commit dad4b58 merged. "extracted" means ota1, sc_integrator1 and the integrator1
+assembly from their layouts (capacitance only) with every other cell from
+its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 10 38
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Source
+   * - sndr_fast
+     - >= 74
+     - 82.44 (tt)
+     - dB
+     - model, sim at each corner (84.65 slow_cold, 84.62 fast_hot)
+   * - sndr_low_power
+     - >= 74
+     - 82.12 (tt)
+     - dB
+     - model, sim at each corner (82.78 slow_cold, 84.84 fast_hot)
+   * - sndr_fast_ladder_mismatch (stretch)
+     - >= 74
+     - 77.59 (tt)
+     - dB
+     - model, sim at each corner
+   * - sndr_low_power_ladder_mismatch (stretch)
+     - >= 74
+     - 77.26 (tt)
+     - dB
+     - model, sim at each corner
+   * - model_agreement_fast
+     - <= 5
+     - 0.069 (tt)
+     - mV
+     - model against extracted, modulator bench, sim at tt only
+   * - model_agreement_low_power
+     - <= 5
+     - 0.137 (tt)
+     - mV
+     - model against extracted, modulator bench, sim at tt only
+   * - conversion_fast, conversion_fast_typical
+     - <= 10
+     - 0.481
+     - mV
+     - extracted, CI of a5d25ab
+   * - conversion_low_power, conversion_low_power_typical
+     - <= 10
+     - 0.481
+     - mV
+     - extracted, CI of a5d25ab
+   * - startup
+     - <= 32
+     - 7 (fast_hot)
+     - clocks
+     - extracted, CI of a5d25ab
+   * - power_fast (and its 0.35 mW stretch)
+     - <= 0.5
+     - 0.2006 (tt)
+     - mW
+     - extracted, CI of a5d25ab
+   * - power_low_power
+     - <= 0.2
+     - 0.0961 (tt)
+     - mW
+     - extracted, CI of a5d25ab
+   * - ota1_gain_fast, ota1_gain_low_power
+     - >= 50
+     - 61.43, 61.86 (fast_hot)
+     - dB
+     - extracted, CI of a5d25ab
+   * - ota2_gain_fast, ota2_gain_low_power
+     - >= 50
+     - 58.50, 62.69 (fast_hot)
+     - dB
+     - schematic, CI of a5d25ab
+   * - ota1 phase margins, differential and common mode
+     - >= 60, >= 45
+     - 83.9, 84.7
+     - deg
+     - extracted, CI of a5d25ab
+   * - ota2 phase margins, differential and common mode
+     - >= 60, >= 45
+     - 86.1, 64.6
+     - deg
+     - schematic, CI of a5d25ab
+   * - ota1_gain_mismatch_fast, ota1_gain_mismatch_low_power
+     - >= 45
+     - 65.99, 63.25
+     - dB
+     - extracted, 40 samples at slow_cold, CI of a5d25ab
+   * - comparator_offset
+     - <= 40
+     - 10.64
+     - mV
+     - schematic, 40 samples at slow_cold, CI of a5d25ab
+   * - logic_bench, logic_reset
+     - 0, 0
+     - 0, 0
+     - checks, bits
+     - RTL in Icarus, ``signoff sim signoff/agrelta.toml logic``
+   * - flow_violations
+     - 0
+     - 0
+     - markers
+     - stock OpenROAD flow, ``signoff sim signoff/agrelta.toml flow``
+   * - flow setup and hold slack, slow corner
+     - >= 0
+     - 0.2745, 1.1829
+     - ns
+     - stock OpenROAD flow, 5 % derate
+   * - flow setup and hold slack, fast corner
+     - >= 0
+     - 1.5258, 0.4178
+     - ns
+     - stock OpenROAD flow, 5 % derate
+
+The README's results table follows the same runs. signoff/pending lists
+what is still open.
+
+5. Resolution
+-------------
+
+The SNDR rows come from the behavioural model of agrelta/model.py, run by
+the model bench at each corner for a -3 dBFS tone in bin 67 of 65536 points
+(Hann window, bins 0 to 2 out, the tone and two bins either side as signal,
+every other bin up to 512 as noise and distortion). The model bench first
+makes its own block runs at the corner (agrelta/blocks.py), listed below,
+and builds each mode's loop from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model parameter
+     - Block run
+   * - first and second OTA gain against output, clip at 0.4 V
+     - ota1_gain and ota2_gain decks (extracted ota1)
+   * - first integrator settling error against step
+     - ota1_settling deck (extracted)
+   * - trip points at the input and summer gain
+     - quantizer deck, fast mode
+   * - DAC levels
+     - dac_levels deck (extracted first integrator)
+   * - OTA noise, 20 Hz to the band edge
+     - .noise of ota1_noise and ota2_noise
+   * - ladder noise at the DAC taps
+     - .noise of the ladder, worst of three tap pairs
+   * - comparator offsets, low-power trip shift and ladder taps
+     - quantizer_sample deck, nominal and 40 fixed seeds
+
+The SNDR rows take the schematic DAC levels and the comparator sample with
+the lowest SNDR. The stretch rows also take each sample's ladder taps, so
+that its DAC levels move by the sample's tap errors. The table below gives
+the figures of the design runs on commit 2d28b46 (model bench, sim at each
+corner). The nominal loop has no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - SNDR, fast, nominal
+     - 83.30 dB
+     - 85.50 dB
+     - 85.64 dB
+   * - SNDR, fast, worst of 40 comparator samples
+     - 82.44 dB
+     - 84.65 dB
+     - 84.62 dB
+   * - SNDR, fast, worst of 40 ladder samples
+     - 77.59 dB
+     - 79.55 dB
+     - 79.23 dB
+   * - SNDR, low power, nominal
+     - 83.33 dB
+     - 85.66 dB
+     - 85.54 dB
+   * - SNDR, low power, worst of 40 comparator samples
+     - 82.12 dB
+     - 82.78 dB
+     - 84.84 dB
+   * - SNDR, low power, worst of 40 ladder samples
+     - 77.26 dB
+     - 79.38 dB
+     - 79.22 dB
+   * - v1 peak, fast / low power
+     - 0.367 / 0.397 V
+     - 0.383 / 0.401 V
+     - 0.366 / 0.397 V
+   * - v2 peak, fast / low power
+     - 0.225 / 0.282 V
+     - 0.253 / 0.295 V
+     - 0.217 / 0.270 V
+
+The peaks are the larger of the nominal loop's and the worst comparator
+sample's. In low-power mode the worst sample takes v1 to the 0.4 V clip at
+slow_cold, which signoff/pending records. The output spectra of the nominal
+loop at tt are shown in model_spectrum.png, and the SNDR against input level
+in model_sndr_level.png. Both plots and the histograms of section 6 are
+drawn by ``make model-plots`` from the tt run of the model bench.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr_level.png
+
+6. Integrator swing
+-------------------
+
+The histograms below show v1 and v2 of the nominal model loop at the
+sampling edge for the -3 dBFS tone at tt. The whole-circuit runs at
+±0.5 V DC of the CI run of a5d25ab peaked at 0.236 V to 0.332 V (v1) and
+0.141 V to 0.174 V (v2), and their histograms are in
+integrator_histograms.png.
+
+.. image:: model_histograms.png
+
+7. Noise
+--------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the in-band noise is an estimate. The model adds, at the
+first integrator's input, a white sequence whose variance is the sampled
+kT/C of Cs1 (4kT/Cs1 a clock, both sides sampling on both phases) plus the
+in-band .noise of OTA1 and of the ladder taps, each turned into a white
+sequence of the same in-band power. OTA2's .noise and the kT/C of Cs2 enter
+at the second integrator's input. Comparator and summer noise are shaped
+by the loop and left out. The table gives the figures of the model bench
+runs on commit 2d28b46.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - OTA1 in-band input noise, fast / low power
+     - 11.69 / 10.79 uV rms
+     - 10.79 / 9.86 uV rms
+     - 13.22 / 12.69 uV rms
+   * - OTA2 in-band input noise, fast / low power
+     - 102.5 / 98.3 uV rms
+     - 99.9 / 95.9 uV rms
+     - 107.2 / 105.9 uV rms
+   * - Ladder in-band noise at the DAC taps, fast / low power
+     - 1.52 / 0.76 uV rms
+     - 1.41 / 0.71 uV rms
+     - 1.67 / 0.84 uV rms
+   * - Input noise a clock, fast / low power
+     - 159.6 / 155.1 uV rms
+     - 143.0 / 138.3 uV rms
+     - 182.6 / 179.8 uV rms
+
+The in-band part of the input noise is the figure a clock divided by the
+square root of 64, about 20 uV rms at tt (kT/C about 16 uV, OTA1 about
+12 uV), which alone limits the SNR of a -3 dBFS tone to about 88 dB.
+
+8. Model against transistors
+----------------------------
+
+The modulator bench runs the model at the corner with the nominal loop from
+its own block runs and the same ±0.5 V inputs as its four whole-circuit
+runs, and prints the distance between the triangular-windowed outputs as
+agreement_fast_mv and agreement_low_power_mv. The table below gives the
+design run at tt on commit 2d28b46 (``signoff sim signoff/agrelta.toml
+modulator --corner tt --samples 0``, extracted first integrator). The
+other corners run only in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Transistors, fast
+     - Model, fast
+     - Transistors, low power
+     - Model, low power
+   * - +0.5 V
+     - 500.48 mV
+     - 500.55 mV
+     - 500.41 mV
+     - 500.55 mV
+   * - -0.5 V
+     - -500.48 mV
+     - -500.55 mV
+     - -500.41 mV
+     - -500.55 mV
+   * - agreement
+     - 0.069 mV
+     -
+     - 0.137 mV
+     -
+
+The block runs that set the model took 599 s of CPU beside the four
+whole-circuit runs, which took 1306 s to 1469 s each.
+
+9. Power
+--------
+
+The power rows count VDD, both reference rails and the master bias. The
+whole circuit drew 0.2006 mW in fast mode and 0.0961 mW in low-power mode at
+tt in the CI run of a5d25ab. The split by block has not been measured, and
+the plan's budget is given in the table below for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget, fast
+     - Budget, low power
+   * - OTA1 with CMFB
+     - 58 uW
+     - 15 uW
+   * - OTA2 with CMFB
+     - 22 uW
+     - 6 uW
+   * - bias branches
+     - 22 uW
+     - 6 uW
+   * - refgen
+     - 9 uW
+     - 9 uW
+   * - comparators, latches, decoder, clock, switch drivers
+     - 60 uW
+     - 15 uW
+   * - ladder and threshold string
+     - 40 uW
+     - 40 uW
+   * - comparator preamplifiers
+     - 25 uW
+     - 6 uW
+   * - master bias
+     - 7 uW
+     - 7 uW
+
+10. Layout and area
+-------------------
+
+Only the first integrator is drawn (layout/integrator1.py). signoff gives
+16557 um² for ota1, 11679 um² for sc_integrator1 and 31273 um² for the
+integrator1 assembly, with zero DRC errors in the kit's KLayout deck and in
+Magic, and LVS matched, in the CI run of a5d25ab. The rest of the die is
+not drawn, so the die area is not measured. The plan's estimate is
+0.09 mm², of which about 12 pF of MIM capacitance and 0.03 mm² of ladder.
+
+.. image:: integrator1_layout.png
+
+11. CPU time
+------------
+
+The figures below are CPU seconds on one thread a run. The model bench's
+block runs took 1083 s to 1549 s a corner (three at a time, beside other
+runs), and the model itself about 15 s a mode for the nominal loop, 40
+comparator samples, 40 ladder samples and a level sweep. A whole-circuit run
+of 160 clocks takes 1610 s to 2250 s, and doc/cpu_time.rst gives the CI
+budget.
