@@ -323,8 +323,8 @@ corner). The nominal loop has no mismatch.
      - 0.253 / 0.295 V
      - 0.217 / 0.270 V
 
-The peaks are the larger of the nominal loop's and the worst comparator
-sample's. In low-power mode the worst sample takes v1 to the 0.4 V clip at
+The peaks are the largest over the nominal loop and all 40 comparator
+samples. In low-power mode the samples take v1 to the 0.4 V clip at
 slow_cold, which signoff/pending records. The output spectra of the nominal
 loop at tt are shown in model_spectrum.png, and the SNDR against input level
 in model_sndr_level.png. Both plots and the histograms of section 6 are

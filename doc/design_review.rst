@@ -312,8 +312,8 @@ that turn on the SNDR.
    * - 17, trip points and swing
      - quantizer and quantizer_sample decks inside the model bench; v1 and
        v2 peaks of the model at -3 dBFS
-     - nominal peaks 0.286 V (v1) and 0.147 V (v2) at tt; the worst
-       low-power sample reaches the 0.4 V clip at slow_cold, listed in
+     - nominal peaks 0.286 V (v1) and 0.147 V (v2) at tt; the
+       low-power samples reach the 0.4 V clip at slow_cold, listed in
        signoff/pending
    * - 10, ladder unit matching
      - ladder taps of the 40 quantizer samples in the model bench
