@@ -240,6 +240,40 @@ beside three to eight other ngspice runs on the 8 cores.
 At three corners the model bench adds about 75 CPU minutes, the modulator's
 block runs about 30, and the planted ladder fault runs the model bench at
 three corners once more, about 75. That is about 180 CPU minutes on top of
-the 505 of section 5, and the fault's model runs come after the clean
-sign-off items unless signoff overlaps them. No whole CI run of these
-benches had been timed when this was written.
+the 505 of section 5.
+
+8. Clean-clone CI run with the model
+------------------------------------
+
+The clean-clone ``.ci/run`` of commit e4fd213 took 105.5 minutes on
+8 cores and ended SIGNOFF PASS for both configurations, with no hand
+intervention. The table gives the times of its long benches, read from
+their command logs and file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run
+     - Wall from the start of the sign-off run
+   * - modulator, 12 whole-circuit runs
+     - 1821 s to 2052 s
+     - 80 to 85 minutes (time-out 130)
+   * - modulator, block runs beside them
+     - 984 s to 1308 s
+     - inside the above
+   * - startup, 6 runs
+     - 1144 s to 1329 s
+     - 55 to 61 minutes (time-out 90)
+   * - model, block runs of one corner
+     - 1011 s to 1181 s
+     - about 10 minutes each, started after the mismatch samples at
+       minute 80 (time-out 60)
+   * - faults (bias, ladder, logic)
+     -
+     - 13 minutes after the clean items
+
+The sign-off run of signoff/agrelta.toml took 90 minutes for its rows and
+13 minutes for its faults, most of it the ladder fault's three model runs.
+The 90-minute hold is exceeded by about 16 minutes and stays listed in
+signoff/pending, with the 30-minute aim. The CPU total was not measured.

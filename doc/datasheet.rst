@@ -121,13 +121,16 @@ high R and C) and fast_hot (ff devices, 1.98 V, 125 C, low R and C).
 The table below gives every row of the specification with its worst figure
 over the three corners. The source column says whether the figure comes
 from the model, the schematic or the extracted first integrator, and which
-run made it. The runs are the clean-clone CI of commit a5d25ab (``signoff
-run signoff/agrelta.toml``), design runs of ``signoff sim
+run first made it. The runs are the clean-clone CI of commit a5d25ab
+(``signoff run signoff/agrelta.toml``), design runs of ``signoff sim
 signoff/agrelta.toml BENCH --corner C --samples 0`` on commit 2d28b46 (one
-per corner, named "sim"), and ``signoff sim`` of the logic and flow
-benches on the code that commit dad4b58 merged. "extracted" means ota1, sc_integrator1 and the integrator1
-assembly from their layouts (capacitance only) with every other cell from
-its schematic.
+per corner, named "sim"), and ``signoff sim`` of the logic and flow benches
+on the code that commit dad4b58 merged. The clean-clone CI run of commit
+e4fd213 (SIGNOFF PASS for both configurations, 105.5 minutes on 8 cores)
+gave every figure of the table again and measured the agreement rows at
+all three corners. "extracted" means ota1, sc_integrator1 and the
+integrator1 assembly from their layouts (capacitance only) with every other
+cell from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -160,14 +163,14 @@ its schematic.
      - model, sim at each corner
    * - model_agreement_fast
      - <= 5
-     - 0.069 (tt)
+     - 0.137 (fast_hot)
      - mV
-     - model against extracted, modulator bench, sim at tt only
+     - model against extracted, modulator bench, CI of e4fd213
    * - model_agreement_low_power
      - <= 5
      - 0.137 (tt)
      - mV
-     - model against extracted, modulator bench, sim at tt only
+     - model against extracted, modulator bench, CI of e4fd213
    * - conversion_fast, conversion_fast_typical
      - <= 10
      - 0.481
@@ -394,8 +397,9 @@ its own block runs and the same ±0.5 V inputs as its four whole-circuit
 runs, and prints the distance between the triangular-windowed outputs as
 agreement_fast_mv and agreement_low_power_mv. The table below gives the
 design run at tt on commit 2d28b46 (``signoff sim signoff/agrelta.toml
-modulator --corner tt --samples 0``, extracted first integrator). The
-other corners run only in CI.
+modulator --corner tt --samples 0``, extracted first integrator). In the
+CI run of e4fd213 the agreement was 0.069 mV to 0.137 mV in both modes over
+the three corners.
 
 .. list-table::
    :header-rows: 1

@@ -45,23 +45,22 @@ typical whole-circuit run.
 
 ## 2 Results
 
-The table below is signoff's spec/table.md, with the row names added. The
-transistor rows come from the clean-clone `.ci/run` of commit a5d25ab on
-2026-12-23 (`signoff run signoff/agrelta.toml`, 8 cores). The first OTA's
-gain, margin and mismatch rows, the conversion and power rows and the
-start-up row ran on the extracted ota1, sc_integrator1 and integrator1
-(capacitance only), with every other cell from its schematic. signoff's
-status column says "on the schematic" for every row because each bench
-also holds schematic cells. The model, agreement, logic and flow rows were
-added after that run and come from design runs of `signoff sim
-signoff/agrelta.toml BENCH --corner C --samples 0` on commit 2d28b46, marked
-"sim": the model bench at tt, slow_cold and fast_hot (least and greatest over
-the three corners), the modulator bench at tt only, and the logic and flow
-benches, which have no corner and were run on the code that commit dad4b58
-merged. The landed CI run of commit 6e2496a passed in
-4528 s, and its figures are not recorded here. Every row that is not met or
-not measured stands in signoff/pending. doc/datasheet.rst gives the same
-figures with the model's noise estimate and the CPU times.
+The table below is signoff's spec/table.md, with the row names added, from
+the clean-clone `.ci/run` of commit e4fd213 on 2026-12-24 (`signoff run` of
+both configurations, 8 cores, 105.5 minutes), which ended SIGNOFF PASS for
+signoff/integrator1.toml and for signoff/agrelta.toml, with its three
+planted faults caught. The first OTA's gain, margin and mismatch rows, the
+conversion, power, start-up and agreement rows and the model's block runs
+used the extracted ota1, sc_integrator1 and integrator1 (capacitance only),
+with every other cell from its schematic. signoff's status column says "on
+the schematic" for every row because each bench also holds schematic cells.
+The SNDR rows come from the model (agrelta/model.py), built at each corner
+from its own block runs, and the logic and flow rows from the RTL and the
+stock OpenROAD flow. The transistor figures equal those of the earlier CI
+run of commit a5d25ab, and the model, logic and flow figures those of the
+design runs on commits 2d28b46 and dad4b58. Every item that is not met or
+not run stands in signoff/pending. doc/datasheet.rst gives the same figures
+with the model's noise estimate and the CPU times.
 
 | Row | Description | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -88,28 +87,24 @@ figures with the model's noise estimate and the CPU times.
 | ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 65.987 | dB | slow_cold sample 20 | 65.987 | 67.049 | met on the schematic |
 | ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 63.252 | dB | slow_cold sample 20 | 63.252 | 65.263 | met on the schematic |
 | comparator_offset | one StrongARM comparator, untrimmed, magnitude, every sample (schematic) | at most 40 | 10.644 | mV | slow_cold sample 9 | 0.097656 | 10.644 | met on the schematic |
-| sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.44 | dB | tt | 82.44 | 84.65 | met, model (sim) |
-| sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.12 | dB | tt | 82.12 | 84.84 | met, model (sim) |
-| sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.59 | dB | tt | 77.59 | 79.55 | met, model (sim, stretch) |
-| sndr_low_power_ladder_mismatch | model, 6.25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.26 | dB | tt | 77.26 | 79.38 | met, model (sim, stretch) |
-| model_agreement_fast | model against transistors, windowed output at +-0.5 V DC, fast mode | at most 5 | 0.069 | mV | tt | 0.069 | 0.069 | met at tt, model against extracted (sim at tt only) |
-| model_agreement_low_power | model against transistors, windowed output at +-0.5 V DC, low-power mode | at most 5 | 0.137 | mV | tt | 0.137 | 0.137 | met at tt, model against extracted (sim at tt only) |
-| logic_bench | self-checking bench of the RTL around the quantizer model | at most 0 | 0 | checks | tt | 0 | 0 | met, RTL (sim) |
-| logic_reset | output bits unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met, RTL (sim) |
-| flow_violations | routing, DRC and antenna violations of the stock flow's result | at most 0 | 0 | markers | tt | 0 | 0 | met, stock flow (sim) |
-| flow_setup_slack_slow | worst setup slack, slow corner, 5% derate | at least 0 | 0.2745 | ns | tt | 0.2745 | 0.2745 | met, stock flow (sim) |
-| flow_hold_slack_slow | worst hold slack, slow corner, 5% derate | at least 0 | 1.1829 | ns | tt | 1.1829 | 1.1829 | met, stock flow (sim) |
-| flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 | 1.5258 | ns | tt | 1.5258 | 1.5258 | met, stock flow (sim) |
-| flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 | 0.4178 | ns | tt | 0.4178 | 0.4178 | met, stock flow (sim) |
+| sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.44 | dB | tt | 82.44 | 84.65 | met, model |
+| sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.12 | dB | tt | 82.12 | 84.84 | met, model |
+| sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.59 | dB | tt | 77.59 | 79.55 | met, model (stretch) |
+| sndr_low_power_ladder_mismatch | model, 6.25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.26 | dB | tt | 77.26 | 79.38 | met, model (stretch) |
+| model_agreement_fast | model against transistors, windowed output at +-0.5 V DC, fast mode | at most 5 | 0.137 | mV | fast_hot | 0.069 | 0.137 | met on the schematic |
+| model_agreement_low_power | model against transistors, windowed output at +-0.5 V DC, low-power mode | at most 5 | 0.137 | mV | tt | 0.069 | 0.137 | met on the schematic |
+| logic_bench | self-checking bench of the RTL around the quantizer model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| logic_reset | output bits unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| flow_violations | routing, DRC and antenna violations of the stock flow's result | at most 0 | 0 | markers | tt | 0 | 0 | met |
+| flow_setup_slack_slow | worst setup slack, slow corner, 5% derate | at least 0 | 0.2745 | ns | tt | 0.2745 | 0.2745 | met |
+| flow_hold_slack_slow | worst hold slack, slow corner, 5% derate | at least 0 | 1.1829 | ns | tt | 1.1829 | 1.1829 | met |
+| flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 | 1.5258 | ns | tt | 1.5258 | 1.5258 | met |
+| flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 | 0.4178 | ns | tt | 0.4178 | 0.4178 | met |
 
-The CI run of a5d25ab ended SIGNOFF FAIL on one item only: the planted
-circuit fault was then a patch to spice/ota1.spice, which no bench reads
-once ota1 is simulated from its layout (design note 20). The fault is now a
-slip in the bias cell, and the landed CI run of 6e2496a, which passed, ran
-it. signoff/integrator1.toml ended SIGNOFF PASS in the CI run of a5d25ab:
-zero DRC errors in the kit's KLayout deck and Magic's rules, LVS matched
-for all three cells, its gain row at 61.43 dB (fast_hot) to 66.74 dB
-(extracted), and its layout fault caught by LVS.
+In the same run signoff/integrator1.toml had zero DRC errors in the kit's
+KLayout deck and Magic's rules, LVS matched for all three cells, its gain
+row at 61.43 dB (fast_hot) to 66.74 dB (extracted), and its layout fault
+caught by LVS.
 
 ### 2.1 Integrator swing and drawn area
 
