@@ -214,9 +214,9 @@ def characterise(values, samples=SAMPLES, workers=4):
 def loops(values, log, samples=SAMPLES):
     """The model's loops of each mode, from the corner's block runs.
 
-    Returns {mode: (nominal, comparator samples, ladder samples)}: the nominal
-    loop has the schematic trip points and DAC levels, the comparator samples
-    move only the trip points, the ladder samples move both.
+    Returns, for each mode, the nominal loop with the schematic trip points
+    and DAC levels, the comparator samples that move only the trip points,
+    the ladder samples that move both, and the noise figures.
     """
     temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
     quantizer = figures(log["quantizer"])
@@ -226,11 +226,12 @@ def loops(values, log, samples=SAMPLES):
     dac_levels = np.array([need(levels_found, f"level{k}_mv", "dac_levels") for k in range(8)]) / 1e3
     nominal_taps, nominal_u = sample_readings(log["sample_nominal"], "sample_nominal")
     drawn = [sample_readings(log[f"sample_{seed}"], f"sample_{seed}") for seed in range(1, samples + 1)]
+    ladder_error = np.array([taps - nominal_taps for taps, _ in drawn])
+    noise = figures(log["ota1_noise"])
+    second = figures(log["ota2_noise"])
 
     result = {}
     for mode, index in MODES.items():
-        noise = figures(log["ota1_noise"])
-        second = figures(log["ota2_noise"])
         ota1_uv = need(noise, f"{mode}_uv", "ota1_noise")
         ota2_uv = need(second, f"{mode}_uv", "ota2_noise")
         ladder_v = ladder_noise(log[f"ladder_noise_{mode}"], f"ladder_noise_{mode}")
@@ -250,7 +251,6 @@ def loops(values, log, samples=SAMPLES):
         # move them by their own offset at U against the fast-mode nominal.
         offsets = np.array([(u[index] - nominal_u[0]) / summer_gain for _, u in drawn])
         mode_shift = (nominal_u[index] - nominal_u[0]) / summer_gain
-        ladder_error = np.array([taps - nominal_taps for taps, _ in drawn])
 
         def loop(trips, levels):
             return model.Loop(np.atleast_2d(trips), np.atleast_2d(levels), first, second_integrator,

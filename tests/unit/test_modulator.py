@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from agrelta import levels, modulator, ngspice
+from agrelta import levels, model, modulator, ngspice
 
 VDD = 1.8
 PERIOD = 1 / 3.2e6
@@ -82,13 +82,11 @@ def test_garbled_data_file_fails(tmp_path):
 
 
 def test_model_value_of_an_ideal_loop_is_its_input():
-    from agrelta import model
     for value in (0.5, -0.5, 0.1):
         assert modulator.model_value(model.ideal_loop(), value) == pytest.approx(value, abs=2e-3)
 
 
 def test_model_value_follows_the_dac_gain():
-    from agrelta import model
     loop = model.ideal_loop()
     loop.dac_levels = loop.dac_levels * 1.01
     assert modulator.model_value(loop, 0.5) == pytest.approx(0.5 / 1.01, abs=2e-3)
