@@ -336,3 +336,12 @@ trip points at slow_cold and at most one 49 uV bisection step apart at tt,
 while 0.2 ns moved the low-power trip points by 0.5 mV. Skipping the plain
 Newton attempt of each operating point (``.options noopiter``) saved 12 %
 more, which brings a sample to about 15 s.
+
+26. Agreement figures read as missing a unit prefix
+---------------------------------------------------
+
+The first modulator bench with the model at tt printed agreement_fast_mv =
+0.069 and agreement_low_power_mv = 0.137, and signoff left both rows
+unmeasured because a value that far below a 5 mV limit looked like a
+missing unit prefix. Both figures are in millivolts, so the bench lists them
+in as_printed beside the conversion errors.
