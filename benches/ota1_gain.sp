@@ -22,7 +22,7 @@
 
 * CMFB output strapped to the sink gates, as in integrator1
 XOTA SUMP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD VSS ota1
-XSC  VXP VXN DACP DACN VCMI SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS
+XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS
 + sc_integrator1
 
 * DAC stand-in, a gate like the DAC switches on a fixed level
@@ -42,7 +42,7 @@ CUP  UP VSS 80f
 CUN  UN VSS 80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMI VCMI VCMO VCMO PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
 + sc_integrator2
 .ends gain_stage
 

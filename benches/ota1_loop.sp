@@ -23,7 +23,7 @@
 + PH1 PH1B PH2 PH2B RST RSTB VDD VSS
 
 * First integrator switches and capacitors
-XSC  XINP XINN DACP DACN VCMI SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD VSS
+XSC  XINP XINN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD VSS
 + sc_integrator1
 RXP  VCMO XINP 1k
 RXN  VCMO XINN 1k
@@ -43,7 +43,7 @@ CUP  UP VSS 80f
 CUN  UN VSS 80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD VSS
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD VSS
 + sc_integrator2
 .ends loop_stage
 

@@ -19,7 +19,7 @@
 
 XOTA AINP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
 VNIN AINP SUMP dc 0 ac 1
-XSC  VXP VXN DACP DACN VCMI SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD 0
+XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD 0
 + sc_integrator1
 RXP  VCMO VXP 1k
 RXN  VCMO VXN 1k
@@ -43,7 +43,7 @@ CUP  UP 0 80f
 CUN  UN 0 80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD 0
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD 0
 + sc_integrator2
 
 * ============================================================================

@@ -18,7 +18,7 @@
 
 * CMFB output strapped to the sink gates, as in integrator1
 XOTA SUMP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
-XSC  VXP VXN DACP DACN VCMI SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD 0
+XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD 0
 + sc_integrator1
 
 * DAC stand-in, a gate like the DAC switches on a fixed level
@@ -38,7 +38,7 @@ CUP  UP   0    80f
 CUN  UN   0    80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMI VCMI VCMO VCMO PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD 0
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD 0
 + sc_integrator2
 
 * ============================================================================

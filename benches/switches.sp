@@ -92,9 +92,10 @@ IDACN7 0 dacn7 dc 0 ac 1
 RI1P  sig_source i1inp   1k
 RI1N  sig_source i1inn   1k
 RI1C  cmi_source i1vcmi  1k
+RI1M  cmo_source i1vcmo  1k
 RI1OP cmo_source i1outp  100k
 RI1ON cmo_source i1outn  100k
-XINT1 i1inp i1inn i1botp i1botn i1vcmi i1otan i1otap i1outp i1outn
+XINT1 i1inp i1inn i1botp i1botn i1vcmi i1vcmo i1otan i1otap i1outp i1outn
 + on off on off on off off on vdd 0 sc_integrator1
 II1BP 0 i1botp dc 0 ac 1
 II1BN 0 i1botn dc 0 ac 1
@@ -109,9 +110,10 @@ II1TN 0 i1otan dc 0 ac 1
 
 RI2P  sig_source i2v1p   1k
 RI2C  cmi_source i2vcmi  1k
+RI2M  cmo_source i2vcmo  1k
 RI2OP cmo_source i2outp  100k
 RI2ON cmo_source i2outn  100k
-XINT2 i2v1p i2v1n i2vcmi i2otan i2otap i2outp i2outn
+XINT2 i2v1p i2v1n i2vcmi i2vcmo i2otan i2otap i2outp i2outn
 + on off on off on off on off off on vdd 0 sc_integrator2
 II2V  0 i2v1n  dc 0 ac 1
 II2TP 0 i2otap dc 0 ac 1

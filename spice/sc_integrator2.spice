@@ -5,7 +5,7 @@
 * On phase 2 the bottom plates are shorted P to N, so each side moves by half
 * of v1 and the differential charge is Cs2 times v1 with no common-mode step.
 
-.subckt sc_integrator2 V1P V1N VCMI OTA_INP OTA_INN OTA_OUTP OTA_OUTN
+.subckt sc_integrator2 V1P V1N VCMI VCMO OTA_INP OTA_INN OTA_OUTP OTA_OUTN
 + PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
 
 * ---------------------------------------------------------------------------
@@ -51,6 +51,16 @@ XROUN OTA_OUTP RST  OTA_OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 
 XROUP OTA_OUTP RSTB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRINN OTA_INP  RST  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XRINP OTA_INP  RSTB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Common-mode clamps, one a side
+XRCPN OTA_OUTP RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCPP OTA_OUTP RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRCNN OTA_OUTN RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCNP OTA_OUTN RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRIPN OTA_INP  RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRIPP OTA_INP  RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINN2 OTA_INN RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINP2 OTA_INN RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Wire loads
