@@ -10,7 +10,8 @@ CONFIG   := signoff/agrelta.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all run test signoff histograms layout layout-picture ladder-mismatch startup-stuck model-plots clean
+.PHONY: all run test signoff histograms layout layout-picture ladder-mismatch startup-stuck model-plots \
+        full-scale-start solver-compare clean
 
 all: netlist
 
@@ -76,6 +77,19 @@ startup-stuck: $(VENV)/.done
 	cd build/stuck && patch -p1 < tests/cases/startup_stuck_integrators.patch
 	$(MAKE) -C build/stuck layout
 	cd build/stuck && $(SIGNOFF) sim signoff/agrelta.toml startup --corner tt --samples 0
+
+# Starts at +-0.9 V in both modes at slow_cold, from the operating point and
+# after a reset pulse; prints the integrator peaks from each release
+full-scale-start: $(VENV)/.done netlist layout
+	$(SIGNOFF) sim $(CONFIG) full_scale_start --corner slow_cold --out build/signoff/full_scale_start
+
+# Solver settings against a tight reference over 160 clocks, each corner in
+# both modes, six runs at a time (doc/cpu_time.rst)
+SOLVER_CORNERS := tt slow_cold fast_hot
+solver-compare: $(VENV)/.done netlist layout
+	for corner in $(SOLVER_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) solver --corner $$corner --out build/signoff/solver_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

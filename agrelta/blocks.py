@@ -8,7 +8,6 @@ import json
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -91,25 +90,27 @@ def sample_header(values, seed):
     return path
 
 
-def run_all(decks, workers):
-    """Run decks, at most workers at a time; return each log's text and the CPU seconds."""
-    def one(path):
-        log = path.with_suffix(".log")
-        with open(log, "w") as handle:
-            code = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
-                                  cwd=path.parent).returncode
-        text = log.read_text(errors="replace")
-        found = FAILURE.search(text)
-        if code != 0 or found:
-            reason = found.group(0).strip() if found else f"exit code {code}"
-            raise ngspice.SimulationError(f"{log}: {reason}")
-        return text
+def run_one(path):
+    """One batch run of a deck; returns its log's text and its CPU seconds."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
+                                   cwd=path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if code != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {code}"
+        raise ngspice.SimulationError(f"{log}: {reason}")
+    return text, usage.ru_utime + usage.ru_stime
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+def run_all(decks, workers):
+    """Run decks, at most workers at a time; return each log's text and each run's CPU seconds."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(one, decks))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return logs, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        results = list(pool.map(run_one, decks))
+    return [text for text, _ in results], [cpu for _, cpu in results]
 
 
 # ---------------------------------------------------------------------------
@@ -190,15 +191,20 @@ def ladder_noise(log, source):
 # Corner
 # ---------------------------------------------------------------------------
 
-def characterise(values, samples=SAMPLES, workers=4):
-    """Every block run of the corner; returns the readings and the CPU seconds."""
+def characterise(values, samples=SAMPLES, workers=4, noise=True):
+    """Block runs of the corner; returns the logs by run and their CPU seconds in all.
+    Without noise, only the runs that a DC input reads. Each run's CPU seconds
+    go to block_cpu.json in the run folder."""
     decks = {name: prepare(values, name, name) for name in
-             ("ota1_gain", "ota2_gain", "ota1_noise", "ota2_noise", "ota1_settling", "quantizer", "dac_levels")}
-    for mode, frequency in deck.MODES.items():
-        path = values["folder"] / f"ladder_noise_{mode}.sp"
-        path.write_text(LADDER_NOISE.format(header=values["header"], netlist=values["netlist"],
-                                            band=frequency / (2 * model.OSR)))
-        decks[f"ladder_noise_{mode}"] = path
+             ("ota1_gain", "ota2_gain", "ota1_settling", "quantizer", "dac_levels")}
+    if noise:
+        for name in ("ota1_noise", "ota2_noise"):
+            decks[name] = prepare(values, name, name)
+        for mode, frequency in deck.MODES.items():
+            path = values["folder"] / f"ladder_noise_{mode}.sp"
+            path.write_text(LADDER_NOISE.format(header=values["header"], netlist=values["netlist"],
+                                                band=frequency / (2 * model.OSR)))
+            decks[f"ladder_noise_{mode}"] = path
     decks["sample_nominal"] = prepare(values, "quantizer_sample", "sample_nominal")
     for seed in range(1, samples + 1):
         decks[f"sample_{seed}"] = prepare(values, "quantizer_sample", f"sample_{seed}",
@@ -207,16 +213,17 @@ def characterise(values, samples=SAMPLES, workers=4):
     # Long runs first, so that the pool ends together
     order = sorted(decks, key=lambda name: name not in ("quantizer", "dac_levels", "ota1_gain"))
     logs, cpu = run_all([decks[name] for name in order], workers)
-    log = dict(zip(order, logs))
-    return log, cpu
+    (values["folder"] / "block_cpu.json").write_text(json.dumps(dict(zip(order, cpu)), indent=1))
+    return dict(zip(order, logs)), sum(cpu)
 
 
-def loops(values, log, samples=SAMPLES):
+def loops(values, log, samples=SAMPLES, noise=True):
     """The model's loops of each mode, from the corner's block runs.
 
     Returns, for each mode, the nominal loop with the schematic trip points
     and DAC levels, the comparator samples that move only the trip points,
-    the ladder samples that move both, and the noise figures.
+    the ladder samples that move both, and the noise figures. Without noise
+    the loops are noiseless and no noise run is read.
     """
     temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
     quantizer = figures(log["quantizer"])
@@ -227,17 +234,20 @@ def loops(values, log, samples=SAMPLES):
     nominal_taps, nominal_u = sample_readings(log["sample_nominal"], "sample_nominal")
     drawn = [sample_readings(log[f"sample_{seed}"], f"sample_{seed}") for seed in range(1, samples + 1)]
     ladder_error = np.array([taps - nominal_taps for taps, _ in drawn])
-    noise = figures(log["ota1_noise"])
-    second = figures(log["ota2_noise"])
-
     result = {}
     for mode, index in MODES.items():
-        ota1_uv = need(noise, f"{mode}_uv", "ota1_noise")
-        ota2_uv = need(second, f"{mode}_uv", "ota2_noise")
-        ladder_v = ladder_noise(log[f"ladder_noise_{mode}"], f"ladder_noise_{mode}")
-        input_noise = np.sqrt(model.sampled_ktc(model.CS1, temperature)
-                              + model.white_equivalent(ota1_uv * 1e-6) + model.white_equivalent(ladder_v))
-        second_noise = np.sqrt(model.sampled_ktc(model.CS2, temperature) + model.white_equivalent(ota2_uv * 1e-6))
+        input_noise = second_noise = 0.0
+        figures_uv = {}
+        if noise:
+            ota1_uv = need(figures(log["ota1_noise"]), f"{mode}_uv", "ota1_noise")
+            ota2_uv = need(figures(log["ota2_noise"]), f"{mode}_uv", "ota2_noise")
+            ladder_v = ladder_noise(log[f"ladder_noise_{mode}"], f"ladder_noise_{mode}")
+            input_noise = np.sqrt(model.sampled_ktc(model.CS1, temperature)
+                                  + model.white_equivalent(ota1_uv * 1e-6) + model.white_equivalent(ladder_v))
+            second_noise = np.sqrt(model.sampled_ktc(model.CS2, temperature)
+                                   + model.white_equivalent(ota2_uv * 1e-6))
+            figures_uv = {"ota1_uv": ota1_uv, "ota2_uv": ota2_uv, "ladder_uv": 1e6 * ladder_v,
+                          "input_rms_uv": 1e6 * float(input_noise)}
 
         # The gain walk ends at the swing that the gain rows hold, so the first
         # integrator clips there, although the OTA itself swings further.
@@ -259,8 +269,7 @@ def loops(values, log, samples=SAMPLES):
         result[mode] = {"nominal": loop(thresholds + mode_shift, dac_levels),
                         "comparators": loop(thresholds + offsets, np.tile(dac_levels, (samples, 1))) if samples else None,
                         "ladder": loop(thresholds + offsets, dac_levels + ladder_error) if samples else None,
-                        "noise": {"ota1_uv": ota1_uv, "ota2_uv": ota2_uv, "ladder_uv": 1e6 * ladder_v,
-                                  "input_rms_uv": 1e6 * float(input_noise)},
+                        "noise": figures_uv,
                         "summer_gain": summer_gain}
     return result
 
@@ -270,13 +279,13 @@ def loops(values, log, samples=SAMPLES):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="nominal model loops of a corner from its block runs")
+    parser = argparse.ArgumentParser(description="noiseless nominal model loops of a corner for a DC input")
     parser.add_argument("record", help="JSON file of the loops")
     parser.add_argument("--workers", type=int, default=2)
     options = parser.parse_args(argv)
     values = deck.corner()
-    log, cpu = characterise(values, samples=0, workers=options.workers)
-    found = loops(values, log, samples=0)
+    log, cpu = characterise(values, samples=0, workers=options.workers, noise=False)
+    found = loops(values, log, samples=0, noise=False)
     record = {mode: model.loop_record(found[mode]["nominal"]) for mode in MODES}
     record["cpu_s"] = cpu
     pathlib.Path(options.record).write_text(json.dumps(record))

@@ -4,6 +4,9 @@
 # ---------------------------------------------------------------------------
 import os
 import pathlib
+from dataclasses import dataclass
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ["integrator2", "quantizer", "agrelta"]
@@ -16,11 +19,26 @@ MODES = {"fast": 3.2e6, "low_power": 0.8e6}
 # left 1 of 47 wrong, by 18 mV, at no extra cost. At fast_hot the DOUT0 and
 # DOUT1 registers also missed a 1 at the rising edge until the same
 # breakpoints were put after that edge.
-STEPS_PER_CLOCK = 100
 
-# Truncation-error factor, 10 against ngspice's default of 7. AGRELTA_TRTOL
-# sets another for the comparison runs of doc/cpu_time.rst.
-TRTOL = float(os.environ.get("AGRELTA_TRTOL", 10))
+
+@dataclass(frozen=True)
+class Solver:
+    options: str                     # .option line
+    steps_per_clock: int             # print step and step cap, a fraction of the period
+
+
+# Truncation-error factor 10 against ngspice's default of 7
+SOLVER = Solver("trtol=10", 100)
+
+# Reference of the solver comparison (doc/cpu_time.rst)
+TIGHT = Solver("reltol=2e-4 trtol=7", 200)
+
+# RST_N passes two flip-flops on the rising CLK edge, so the loop leaves reset
+# at a rising edge whatever the instant at which the pin rises. The decks
+# raise it a quarter period after an edge, clear of both edges.
+SYNC_STAGES = 2
+RESET_PHASE = 0.25
+
 
 TEMPLATE = """\
 * agrelta whole circuit, {title}
@@ -67,7 +85,7 @@ CD0  dout0 0 10f
 CD1  dout1 0 10f
 CD2  dout2 0 10f
 
-.option trtol={trtol}
+.option {options}
 
 .control
 set num_threads=1
@@ -95,7 +113,23 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0):
+def reset_rise(period, loop_clock, start=0.0):
+    """Time at which RST_N must rise so that the loop leaves reset at the
+    rising CLK edge that opens clock loop_clock."""
+    if loop_clock < SYNC_STAGES:
+        raise ValueError(f"the synchroniser needs {SYNC_STAGES} clocks before the loop can start")
+    return start + (loop_clock - SYNC_STAGES + RESET_PHASE) * period
+
+
+def reset_points(vdd, rises, falls=()):
+    """PWL points of RST_N, low from time zero, with 1 ns edges at the given rise and fall times."""
+    points = [(0.0, 0.0)]
+    for time, level in sorted([(rise, vdd) for rise in rises] + [(fall, 0.0) for fall in falls]):
+        points += [(time, vdd - level), (time + 1e-9, level)]
+    return points
+
+
+def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0, solver=SOLVER):
     """Write the deck of one run; the clock starts at the end of the supply ramp.
 
     reset is a list of (time, level) points of RST_N in volts. A ramp of zero
@@ -118,7 +152,27 @@ def write(values, name, mode, vin, clocks, saved, reset, ramp=0.0):
         start=ramp, high=period / 2 - 1e-9, period=period, lp=supply(vdd) if mode == "low_power" else 0,
         reset=pwl(reset),
         early=ramp + period / 2 + 0.5e-9, late=ramp + period / 2 + 2e-9,
-        rise_early=ramp + 0.3e-9, rise_late=ramp + 1.6e-9, trtol=TRTOL,
-        step=period / STEPS_PER_CLOCK, stop=ramp + clocks * period, uic=" uic" if ramp > 0 else "",
+        rise_early=ramp + 0.3e-9, rise_late=ramp + 1.6e-9, options=solver.options,
+        step=period / solver.steps_per_clock, stop=ramp + clocks * period, uic=" uic" if ramp > 0 else "",
         saved=" ".join(saved), data=values["folder"] / f"{name}.data"))
     return deck
+
+
+# ---------------------------------------------------------------------------
+# Readouts
+# ---------------------------------------------------------------------------
+
+INTEGRATOR_NODES = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
+OUTPUT_NODES = ["v(dout0)", "v(dout1)", "v(dout2)"]
+
+
+def sample(data, times, node):
+    return np.interp(times, data["time"], data[node])
+
+
+def integrator_outputs(data, period, first, last, start=0.0):
+    """v1 and v2 at the end of each hold phase (CLK high) of clocks first to last - 1."""
+    times = start + (np.arange(first, last) + 0.45) * period
+    v1 = sample(data, times, "v(xdut.v1p)") - sample(data, times, "v(xdut.v1n)")
+    v2 = sample(data, times, "v(xdut.v2p)") - sample(data, times, "v(xdut.v2n)")
+    return v1, v2

@@ -11,35 +11,29 @@ import numpy as np
 from agrelta import deck, levels, model, ngspice
 
 INPUTS = {"pos": 0.5, "neg": -0.5}
-RESET_CLOCKS = 2
+LOOP_CLOCK = 3                       # first clock out of reset
 CLOCKS = levels.SETTLING_CLOCKS + levels.WINDOW_CLOCKS
-INTEGRATOR_NODES = ["v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 SUPPLY_NODES = ["vdd#branch", "vrp#branch", "vrn#branch", "v(vrefp)", "v(vrefn)", "v(ibias)"]
-OUTPUT_NODES = ["v(dout0)", "v(dout1)", "v(dout2)"]
+OUTPUT_NODES = deck.OUTPUT_NODES
 BIAS_CURRENT = 10e-6
 
 
-def write_deck(values, mode, sign):
+def write_deck(values, mode, sign, solver=deck.SOLVER, name=None):
     period = 1.0 / deck.MODES[mode]
-    release = RESET_CLOCKS * period
-    return deck.write(values, f"{mode}_{sign}", mode, INPUTS[sign], CLOCKS,
-                      OUTPUT_NODES + INTEGRATOR_NODES + SUPPLY_NODES,
-                      reset=[(0, 0), (release, 0), (release + 1e-9, values["vdd"])])
+    return deck.write(values, name or f"{mode}_{sign}", mode, INPUTS[sign], CLOCKS,
+                      OUTPUT_NODES + deck.INTEGRATOR_NODES + SUPPLY_NODES,
+                      reset=deck.reset_points(values["vdd"], [deck.reset_rise(period, LOOP_CLOCK)]), solver=solver)
 
 
-def sample(data, times, node):
-    return np.interp(times, data["time"], data[node])
-
-
-def output_codes(data, vdd, period):
-    """DOUT read at mid-period, after the rising-edge update; an unclean level fails."""
-    times = (np.arange(CLOCKS) + 0.5) * period
-    codes = np.zeros(CLOCKS, dtype=int)
+def output_codes(data, vdd, period, clocks=CLOCKS, settling=levels.SETTLING_CLOCKS):
+    """DOUT read at mid-period, after the rising-edge update; an unclean level after settling fails."""
+    times = (np.arange(clocks) + 0.5) * period
+    codes = np.zeros(clocks, dtype=int)
     for bit, node in enumerate(OUTPUT_NODES):
-        volts = sample(data, times, node)
+        volts = deck.sample(data, times, node)
         unclear = (volts > 0.1 * vdd) & (volts < 0.9 * vdd)
-        if np.any(unclear[levels.SETTLING_CLOCKS:]):
-            raise ngspice.SimulationError(f"{node} is not a logic level at clock {np.argmax(unclear)}")
+        if np.any(unclear[settling:]):
+            raise ngspice.SimulationError(f"{node} is not a logic level at clock {settling + np.argmax(unclear[settling:])}")
         codes += (volts > vdd / 2).astype(int) << bit
     return codes
 
@@ -62,20 +56,12 @@ def worst_error(values):
     return max(abs(value - applied) for applied, value in pairs)
 
 
-def swing(data, period):
-    """Integrator outputs at the end of each hold phase from the first clock after reset."""
-    times = (np.arange(RESET_CLOCKS + 1, CLOCKS) + 0.45) * period
-    v1 = sample(data, times, "v(xdut.v1p)") - sample(data, times, "v(xdut.v1n)")
-    v2 = sample(data, times, "v(xdut.v2p)") - sample(data, times, "v(xdut.v2n)")
-    return v1, v2
-
-
 def model_value(loop, value, seed=1):
     """Windowed value of the model from reset, its codes aligned with DOUT.
-    DOUT shows a decision one clock later, and the loop starts at the release
-    of RST_N."""
+    DOUT shows a decision one clock later, and the loop starts at the
+    synchronised release of reset."""
     codes, _ = model.dc_codes(loop, value, CLOCKS, seed)
-    lead = RESET_CLOCKS + 1
+    lead = LOOP_CLOCK + 1
     aligned = np.concatenate([np.zeros(lead, dtype=int), codes[:CLOCKS - lead]])
     return levels.windowed_value(aligned)
 
@@ -111,19 +97,21 @@ def main(argv=None):
             value = levels.windowed_value(codes)
             converted.append((INPUTS[sign], value))
             powers.append(average_power(data, values["vdd"], levels.SETTLING_CLOCKS * period))
-            start_v1, start_v2 = swing(data, period)
-            settled = levels.SETTLING_CLOCKS - (RESET_CLOCKS + 1)
+            start_v1, start_v2 = deck.integrator_outputs(data, period, LOOP_CLOCK, CLOCKS)
+            settled = levels.SETTLING_CLOCKS - LOOP_CLOCK
             v1, v2 = start_v1[settled:], start_v2[settled:]
             np.savetxt(values["folder"] / f"{name}.swing.csv", np.column_stack([v1, v2]), delimiter=",",
                        header="v1_v,v2_v", comments="")
             record[name] = {"value_v": value, "codes": codes.tolist(), "power_w": powers[-1],
                             "cpu_s": cpu[processes[(mode, sign)].pid],
                             "v1_peak_v": float(np.max(np.abs(v1))), "v2_peak_v": float(np.max(np.abs(v2))),
-                            "v1_peak_from_reset_v": float(np.max(np.abs(start_v1)))}
+                            "v1_peak_from_reset_v": float(np.max(np.abs(start_v1))),
+                            "v2_peak_from_reset_v": float(np.max(np.abs(start_v2)))}
             print(f"value_{name}_mv = {1e3 * value:.3f}")
             print(f"v1_peak_{name}_v = {record[name]['v1_peak_v']:.4f}")
             print(f"v2_peak_{name}_v = {record[name]['v2_peak_v']:.4f}")
             print(f"v1_peak_from_reset_{name}_v = {record[name]['v1_peak_from_reset_v']:.4f}")
+            print(f"v2_peak_from_reset_{name}_v = {record[name]['v2_peak_from_reset_v']:.4f}")
             print(f"cpu_{name}_s = {record[name]['cpu_s']:.1f}")
         print(f"error_{mode}_mv = {1e3 * worst_error(converted):.3f}")
         loop = model.loop_from_record(loops[mode])

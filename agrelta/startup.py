@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # startup.py
-# Settling clocks after power-up and after reset
+# Settling clocks after power-up
 # ---------------------------------------------------------------------------
 import json
 import sys
@@ -11,34 +11,23 @@ from agrelta import deck, levels, ngspice
 
 RAMP = 1e-6
 INPUT = 0.25
-RELEASE_CLOCKS = 2
-SEGMENT_CLOCKS = 48
-PULSE_CLOCKS = 2
+LOOP_CLOCK = 3                       # first clock out of reset after the ramp
 LIMIT_CLOCKS = 32
 MEAN_CLOCKS = 16
 ACTIVITY_CLOCKS = 8
 COMMON_MODE_WINDOW = 0.05
 LEVEL_WINDOW = 0.05
 V1_STEP = 5e-3
+RECORD_CLOCKS = LIMIT_CLOCKS + MEAN_CLOCKS
 NODES = ["v(dout0)", "v(dout1)", "v(dout2)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)"]
 
 
-def schedule(period):
-    """Start of the record after the ramp, the reset pulse, and the end of the run, in seconds."""
-    pulse_start = RAMP + SEGMENT_CLOCKS * period
-    pulse_end = pulse_start + PULSE_CLOCKS * period
-    return pulse_start, pulse_end, pulse_end + SEGMENT_CLOCKS * period
-
-
 def write_deck(values, mode):
+    """RST_N is held low through the ramp and rises 1.25 periods after it, so
+    the loop leaves reset at the rising edge of clock 3."""
     period = 1.0 / deck.MODES[mode]
-    pulse_start, pulse_end, stop = schedule(period)
-    release = RAMP + RELEASE_CLOCKS * period
-    vdd = values["vdd"]
-    reset = [(0, 0), (release, 0), (release + 1e-9, vdd), (pulse_start, vdd), (pulse_start + 1e-9, 0),
-             (pulse_end, 0), (pulse_end + 1e-9, vdd)]
-    return deck.write(values, f"startup_{mode}", mode, INPUT, round((stop - RAMP) * deck.MODES[mode]), NODES,
-                      reset=reset, ramp=RAMP)
+    reset = deck.reset_points(values["vdd"], [deck.reset_rise(period, LOOP_CLOCK, start=RAMP)])
+    return deck.write(values, f"startup_{mode}", mode, INPUT, RECORD_CLOCKS, NODES, reset=reset, ramp=RAMP)
 
 
 def settled_clocks(good):
@@ -86,7 +75,7 @@ def judged(common, level, v1, vin):
 
 
 def settle(data, start, period, vdd, span):
-    common, level, v1 = clock_states(data, start, period, SEGMENT_CLOCKS, vdd, span)
+    common, level, v1 = clock_states(data, start, period, RECORD_CLOCKS, vdd, span)
     return settled_clocks(judged(common, level, v1, INPUT))
 
 
@@ -102,15 +91,13 @@ def main():
     record = {}
     for mode in deck.MODES:
         period = 1.0 / deck.MODES[mode]
-        _, pulse_end, _ = schedule(period)
         data = ngspice.read_wrdata(values["folder"] / f"startup_{mode}.data")
-        from_ramp = settle(data, RAMP, period, values["vdd"], span)
-        from_reset = settle(data, pulse_end, period, values["vdd"], span)
-        record[mode] = {"from_ramp": from_ramp, "from_reset": from_reset, "cpu_s": cpu[processes[mode].pid]}
-        print(f"settle_{mode}_from_ramp_clocks = {from_ramp}")
-        print(f"settle_{mode}_from_reset_clocks = {from_reset}")
+        settled = settle(data, RAMP, period, values["vdd"], span)
+        record[mode] = {"settle_clocks": settled, "reset_low_after_ramp_s": deck.reset_rise(period, LOOP_CLOCK),
+                        "cpu_s": cpu[processes[mode].pid]}
+        print(f"settle_{mode}_clocks = {settled}")
         print(f"cpu_startup_{mode}_s = {record[mode]['cpu_s']:.1f}")
-    print(f"settle_clocks = {max(max(entry['from_ramp'], entry['from_reset']) for entry in record.values())}")
+    print(f"settle_clocks = {max(entry['settle_clocks'] for entry in record.values())}")
     (values["folder"] / "startup.json").write_text(json.dumps(record, indent=1))
     return 0
 

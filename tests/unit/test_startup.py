@@ -9,7 +9,7 @@ from agrelta import startup
 
 VDD = 1.8
 PERIOD = 1 / 3.2e6
-CLOCKS = startup.SEGMENT_CLOCKS
+CLOCKS = startup.RECORD_CLOCKS
 
 
 def test_counts_to_the_last_bad_clock():
