@@ -93,9 +93,13 @@ def main():
         period = 1.0 / deck.MODES[mode]
         data = ngspice.read_wrdata(values["folder"] / f"startup_{mode}.data")
         settled = settle(data, RAMP, period, values["vdd"], span)
+        v1, v2 = deck.integrator_outputs(data, period, LOOP_CLOCK, RECORD_CLOCKS, start=RAMP)
         record[mode] = {"settle_clocks": settled, "reset_low_after_ramp_s": deck.reset_rise(period, LOOP_CLOCK),
-                        "cpu_s": cpu[processes[mode].pid]}
+                        "v1_peak_from_reset_v": float(np.max(np.abs(v1))),
+                        "v2_peak_from_reset_v": float(np.max(np.abs(v2))), "cpu_s": cpu[processes[mode].pid]}
         print(f"settle_{mode}_clocks = {settled}")
+        print(f"v1_peak_from_reset_{mode}_v = {record[mode]['v1_peak_from_reset_v']:.4f}")
+        print(f"v2_peak_from_reset_{mode}_v = {record[mode]['v2_peak_from_reset_v']:.4f}")
         print(f"cpu_startup_{mode}_s = {record[mode]['cpu_s']:.1f}")
     print(f"settle_clocks = {max(entry['settle_clocks'] for entry in record.values())}")
     (values["folder"] / "startup.json").write_text(json.dumps(record, indent=1))
