@@ -1,6 +1,6 @@
 // ---------------------------------------------------------------------------
 // tap_decoder.sv
-// Thermometer to DAC tap select and output code
+// Thermometer to DAC tap select, output code and reset synchroniser
 // ---------------------------------------------------------------------------
 
 module tap_decoder (
@@ -8,7 +8,8 @@ module tap_decoder (
     input  logic       CLK,
     input  logic       RST_N,
     output logic [7:0] SEL,
-    output logic [2:0] DOUT
+    output logic [2:0] DOUT,
+    output logic       RST_SYNC_N
 );
 
     // -----------------------------------------------------------------------
@@ -41,24 +42,43 @@ module tap_decoder (
     end
 
     // -----------------------------------------------------------------------
-    // Output code
+    // Reset synchroniser
     // -----------------------------------------------------------------------
-    // The ones count is registered on the rising CLK edge. It feeds DOUT
-    // alone and never the select path.
+    // RST_N clears both stages at once. Its release reaches RST_SYNC_N on the
+    // second rising CLK edge, half a clock clear of the strobe on the falling
+    // edge.
 
-    logic [2:0] ones;
-
-    always_comb begin
-        ones = '0;
-        for (int j = 1; j < 8; j++)
-            ones += 3'(T[j]);
-    end
+    logic [1:0] reset_stage;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
+            reset_stage <= '0;
+        else
+            reset_stage <= {reset_stage[0], 1'b1};
+    end
+
+    assign RST_SYNC_N = reset_stage[1];
+
+    // -----------------------------------------------------------------------
+    // Output code
+    // -----------------------------------------------------------------------
+    // DOUT is the index of the asserted select, registered on the rising CLK
+    // edge, so it always names the level that the DAC fed back.
+
+    logic [2:0] code;
+
+    always_comb begin
+        code = '0;
+        for (int k = 1; k < 8; k++)
+            if (SEL[k])
+                code |= 3'(k);
+    end
+
+    always_ff @(posedge CLK or negedge RST_SYNC_N) begin
+        if (!RST_SYNC_N)
             DOUT <= '0;
         else
-            DOUT <= ones;
+            DOUT <= code;
     end
 
 endmodule

@@ -15,6 +15,7 @@ module tap_decoder_tb;
     logic       RST_N;
     logic [7:0] SEL;
     logic [2:0] DOUT;
+    logic       RST_SYNC_N;
 
     logic [2:0] previous = '0;
 
@@ -22,7 +23,8 @@ module tap_decoder_tb;
     int failures            = 0;
     int unknown_after_reset = 0;
 
-    tap_decoder dut (.T(T), .CLK(CLK), .RST_N(RST_N), .SEL(SEL), .DOUT(DOUT));
+    tap_decoder dut (.T(T), .CLK(CLK), .RST_N(RST_N), .SEL(SEL), .DOUT(DOUT),
+                     .RST_SYNC_N(RST_SYNC_N));
 
     // -----------------------------------------------------------------------
     // Quantizer model
@@ -46,7 +48,7 @@ module tap_decoder_tb;
     // -----------------------------------------------------------------------
     // The select marks the top of the highest pair of adjacent ones, with a
     // constant one below T1, so a lone one above a zero is ignored. DOUT is
-    // the ones count, so a bubble can make the two codes differ.
+    // the index of that select one rising edge later.
 
     function automatic logic [7:0] expected_select(logic [7:1] bits);
         logic [8:0] level;
@@ -68,8 +70,8 @@ module tap_decoder_tb;
         return bits == 7'((1 << $countones(bits)) - 1);
     endfunction
 
-    function automatic int distance(int a, int b);
-        return a > b ? a - b : b - a;
+    function automatic logic [2:0] expected_code(logic [7:1] bits);
+        return 3'(select_code(expected_select(bits)));
     endfunction
 
     // -----------------------------------------------------------------------
@@ -80,7 +82,8 @@ module tap_decoder_tb;
         checks++;
         if (!pass) begin
             failures++;
-            $display("FAIL %s: T=%b SEL=%b DOUT=%0d", what, T, SEL, DOUT);
+            $display("FAIL %s: T=%b SEL=%b DOUT=%0d RST_SYNC_N=%b", what, T, SEL, DOUT,
+                     RST_SYNC_N);
         end
     endtask
 
@@ -90,6 +93,16 @@ module tap_decoder_tb;
             unknown_after_reset += $isunknown(SEL[j]);
         for (int j = 0; j < 3; j++)
             unknown_after_reset += $isunknown(DOUT[j]);
+        unknown_after_reset += $isunknown(RST_SYNC_N);
+    endtask
+
+    // Rising edge with the reset synchroniser and DOUT checked after it
+    task automatic rise(string what, logic synchronised, logic [2:0] code);
+        CLK = 1'b1;
+        #SETTLE;
+        count_unknown_outputs();
+        check({what, ": RST_SYNC_N"}, RST_SYNC_N === synchronised);
+        check({what, ": DOUT"}, DOUT === code);
     endtask
 
     // T changes after the falling CLK edge, as the strobed comparators drive it
@@ -104,11 +117,12 @@ module tap_decoder_tb;
         CLK = 1'b1;
         #SETTLE;
         count_unknown_outputs();
-        check({what, ": DOUT is the ones count"}, DOUT === 3'($countones(bits)));
+        check({what, ": DOUT is the select index"}, DOUT === 3'(select_code(SEL)));
+        check({what, ": DOUT of the select rule"}, DOUT === expected_code(bits));
 
         CLK = 1'b0;
         #SETTLE;
-        previous = 3'($countones(bits));
+        previous = expected_code(bits);
     endtask
 
     // -----------------------------------------------------------------------
@@ -121,20 +135,34 @@ module tap_decoder_tb;
         T     = 'x;
         #SETTLE;
 
-        // Reset from an unknown state
+        // Reset from an unknown state, asserted with the clock held
         RST_N = 1'b0;
         T     = '0;
         #SETTLE;
         count_unknown_outputs();
-        check("reset clears DOUT", DOUT === 3'd0);
-        CLK = 1'b1;
-        #SETTLE;
-        count_unknown_outputs();
-        check("held in reset over a rising edge", DOUT === 3'd0);
+        check("reset asserts RST_SYNC_N at once", RST_SYNC_N === 1'b0);
+        check("reset clears DOUT at once", DOUT === 3'd0);
+        rise("held in reset over a rising edge", 1'b0, 3'd0);
         CLK = 1'b0;
+        #SETTLE;
+
+        // Release between edges with a non-zero code on T, so that a DOUT
+        // register loaded before the synchronised release shows it
+        T     = 7'b0011111;
         RST_N = 1'b1;
         #SETTLE;
         count_unknown_outputs();
+        check("release waits for a rising edge", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
+        rise("first rising edge after release", 1'b0, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise("second rising edge after release", 1'b1, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise("first code after release", 1'b1, 3'd5);
+        CLK = 1'b0;
+        #SETTLE;
+        previous = 3'd5;
 
         // Every input pattern
         for (int pattern = 0; pattern < 128; pattern++) begin
@@ -152,13 +180,14 @@ module tap_decoder_tb;
             #SETTLE;
             count_unknown_outputs();
             check("DOUT known", !$isunknown(DOUT));
-            check("DOUT is the ones count", DOUT === 3'($countones(T)));
+            check("DOUT is the selected index", DOUT === expected_code(T));
+            check("RST_SYNC_N stays released", RST_SYNC_N === 1'b1);
             $display("vector %b %b %0d", T, SEL, DOUT);
 
             CLK = 1'b0;
             #SETTLE;
-            check("DOUT held over the falling edge", DOUT === 3'($countones(T)));
-            previous = 3'($countones(T));
+            check("DOUT held over the falling edge", DOUT === expected_code(T));
+            previous = expected_code(T);
         end
 
         // Quantizer sweep over the full scale in 1 mV steps. The steps sit
@@ -185,8 +214,6 @@ module tap_decoder_tb;
                 bubbled = code ^ (7'(1) << (first - 1));
                 convert(bubbled, "single bubble");
                 check("single bubble: exactly one select", $countones(SEL) == 1);
-                check("single bubble: select and DOUT within one level",
-                      distance(select_code(SEL), int'(DOUT)) <= 1);
 
                 for (int second = first + 1; second < 8; second++) begin
                     bubbled = code ^ (7'(1) << (first - 1)) ^ (7'(1) << (second - 1));
@@ -196,23 +223,43 @@ module tap_decoder_tb;
             end
         end
 
-        // Asynchronous clear with the clock held
+        // Asynchronous clear with the clock held low
         T = 7'b1111111;
         #SETTLE;
         CLK = 1'b1;
         #SETTLE;
         CLK = 1'b0;
         #SETTLE;
-        check("DOUT before clear", DOUT === 3'd7);
+        check("DOUT before clear", DOUT === 3'd7 && RST_SYNC_N === 1'b1);
         RST_N = 1'b0;
         #SETTLE;
         count_unknown_outputs();
-        check("asynchronous clear", DOUT === 3'd0);
-        CLK = 1'b1;
+        check("asynchronous clear of RST_SYNC_N", RST_SYNC_N === 1'b0);
+        check("asynchronous clear of DOUT", DOUT === 3'd0);
+        rise("held in reset", 1'b0, 3'd0);
+
+        // Release while the clock is high, then the same two-edge count
+        RST_N = 1'b1;
         #SETTLE;
         count_unknown_outputs();
-        check("held in reset", DOUT === 3'd0);
+        check("release while CLK is high", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
         CLK = 1'b0;
+        #SETTLE;
+        rise("first rising edge after a release while high", 1'b0, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise("second rising edge after a release while high", 1'b1, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise("first code after a release while high", 1'b1, 3'd7);
+
+        // Reset asserted with the clock high
+        RST_N = 1'b0;
+        #SETTLE;
+        count_unknown_outputs();
+        check("asynchronous clear with CLK high", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
         RST_N = 1'b1;
         #SETTLE;
 

@@ -27,7 +27,11 @@ FAULTS = {
     "bubble gives a second select": ("& ~level[k + 1] & upper_clear", "& upper_clear"),
     "select one tap low":           ("level[k - 1] & level[k] & ~level[k + 1]",
                                      "level[k] & level[k + 1] & ~level[k + 2]"),
-    "ones count skips T1":          ("for (int j = 1; j < 8; j++)", "for (int j = 2; j < 8; j++)"),
+    "code one level low":           ("code |= 3'(k);", "code |= 3'(k - 1);"),
+    "synchroniser of one stage":    ("RST_SYNC_N = reset_stage[1];", "RST_SYNC_N = reset_stage[0];"),
+    "reset leaves RST_SYNC_N high": ("reset_stage <= '0;", "reset_stage <= '1;"),
+    "DOUT cleared by RST_N":        ("negedge RST_SYNC_N) begin\n        if (!RST_SYNC_N)",
+                                     "negedge RST_N) begin\n        if (!RST_N)"),
 }
 
 
@@ -82,8 +86,8 @@ def table_errors(vectors):
             errors.append(f"T={pattern:07b}: selects {select:08b}")
         if pattern == (1 << ones) - 1 and select != 1 << ones:
             errors.append(f"T={pattern:07b}: thermometer {ones} selects {select:08b}")
-        if code != ones:
-            errors.append(f"T={pattern:07b}: DOUT {code}, ones {ones}")
+        if 1 << code != select:
+            errors.append(f"T={pattern:07b}: DOUT {code} with select {select:08b}")
     return errors
 
 
@@ -96,7 +100,8 @@ def select_rule(pattern):
 
 
 def test_table_check_catches_each_kind_of_error():
-    good = [(pattern, select_rule(pattern), bin(pattern).count("1")) for pattern in range(128)]
+    good = [(pattern, select_rule(pattern), select_rule(pattern).bit_length() - 1)
+            for pattern in range(128)]
     assert table_errors(good) == []
 
     def altered(pattern, select, code):
@@ -104,8 +109,10 @@ def test_table_check_catches_each_kind_of_error():
 
     assert table_errors(good[:-1])
     assert table_errors(altered(0b0000011, 0b00001100, 2))
-    assert table_errors(altered(0b0000011, 0b00000010, 2))
+    assert table_errors(altered(0b0000011, 0b00000010, 1))
     assert table_errors(altered(0b0000011, 0b00000100, 1))
+    assert table_errors(altered(0b0000011, 0b00000100, 3))
+    assert table_errors(altered(0b0000101, 0b00000000, 0))
     assert table_errors(altered(0b1111111, 0b10000000, 6))
 
 

@@ -8,7 +8,7 @@ from agrelta import logic
 
 LOG = """\
 vector 0000000 00000001 0
-checks = 14085
+checks = 16400
 failures = 3
 unknown_after_reset = 2
 """
