@@ -99,15 +99,15 @@ def white_equivalent(in_band_rms):
 # ---------------------------------------------------------------------------
 
 def decode(thermometer):
-    """DAC select and ones count of a (samples, 7) array of comparator decisions.
-    The select is the top of the highest pair of adjacent ones, counting a
-    constant one below T1, so a bubble makes it differ from the ones count."""
+    """Selected tap of a (samples, 7) array of comparator decisions, which is
+    also the output code. The select is the top of the highest pair of
+    adjacent ones, counting a constant one below T1, so a lone one above a
+    zero is ignored."""
     samples = thermometer.shape[0]
     level = np.concatenate([np.ones((samples, 1), bool), thermometer, np.zeros((samples, 1), bool)], axis=1)
     pairs = level[:, :-1] & level[:, 1:]
     highest = CODES - np.argmax(pairs[:, ::-1], axis=1)
-    select = np.where(pairs.any(axis=1), highest, 0)
-    return select, thermometer.sum(axis=1)
+    return np.where(pairs.any(axis=1), highest, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -146,8 +146,8 @@ def run(loop, inputs, seed=1):
     for clock in range(clocks):
         x = inputs[clock] if width > 1 else np.full(samples, inputs[clock, 0])
         thermometer = (x + 2.0 * v1 + v2)[:, None] > thresholds
-        select, ones = decode(thermometer)
-        codes[clock] = ones
+        select = decode(thermometer)
+        codes[clock] = select
         peaks[clock, 0] = v1
         peaks[clock, 1] = v2
         dac = levels[column, select]

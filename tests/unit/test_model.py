@@ -15,20 +15,29 @@ from agrelta import model
 @pytest.mark.parametrize("ones", range(8))
 def test_thermometer_codes_select_their_level(ones):
     thermometer = np.array([[j < ones for j in range(7)]])
-    select, count = model.decode(thermometer)
-    assert select[0] == ones and count[0] == ones
+    assert model.decode(thermometer)[0] == ones
 
 
-@pytest.mark.parametrize("bits, select, count", [
-    ([1, 1, 0, 1, 0, 0, 0], 2, 3),
-    ([0, 1, 0, 0, 0, 0, 0], 0, 1),
-    ([1, 0, 1, 1, 0, 0, 0], 4, 3),
-    ([1, 1, 1, 1, 1, 0, 1], 5, 6),
-    ([1, 0, 0, 0, 0, 0, 1], 1, 2),
+@pytest.mark.parametrize("bits, select", [
+    ([1, 1, 0, 1, 0, 0, 0], 2),
+    ([0, 1, 0, 0, 0, 0, 0], 0),
+    ([1, 0, 1, 1, 0, 0, 0], 4),
+    ([1, 1, 1, 1, 1, 0, 1], 5),
+    ([1, 0, 0, 0, 0, 0, 1], 1),
+    ([0, 0, 0, 0, 0, 1, 1], 7),
 ])
-def test_bubble_makes_select_and_count_differ(bits, select, count):
-    found_select, found_count = model.decode(np.array([bits], bool))
-    assert (found_select[0], found_count[0]) == (select, count)
+def test_bubble_selects_the_highest_pair(bits, select):
+    assert model.decode(np.array([bits], bool))[0] == select
+
+
+def test_output_code_follows_the_dac_through_bubbles():
+    stuck = model.ideal_loop()
+    stuck.thresholds = stuck.thresholds.copy()
+    stuck.thresholds[0, 4] = -10.0
+    codes, _ = model.dc_codes(stuck, -0.5, 1024)
+    histogram = np.bincount(codes[64:], minlength=8)
+    assert histogram[0] + histogram[1] + histogram[2] > 0
+    assert np.mean(model.code_levels(codes[64:])) == pytest.approx(-0.5, abs=0.002)
 
 
 # ---------------------------------------------------------------------------
