@@ -9,6 +9,11 @@ export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/tap_decoder.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# Area mapping, as for the transistor netlist. The speed script merged the
+# select gates with the DOUT encoder and left 0.07 ns of select slack at the
+# slow corner, against 0.56 ns with this setting.
+export ABC_AREA           = 1
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # ---------------------------------------------------------------------------
@@ -32,7 +37,7 @@ export SETUP_SLACK_MARGIN = 0.4
 # Floorplan
 # ---------------------------------------------------------------------------
 # About thirty cells. The core holds two met4 straps of the stock grid and
-# leaves room on the edges for the twenty pins.
+# leaves room on the edges for the twenty-one pins.
 
 export DIE_AREA           = 0 0 60 60
 export CORE_AREA          = 5.52 5.44 54.74 54.4

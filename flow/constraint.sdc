@@ -28,9 +28,10 @@ set_input_delay -clock CLK -clock_fall -max $decision_delay $thermometer
 set_input_delay -clock CLK -clock_fall -min 0               $thermometer
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [list $thermometer [get_ports RST_N]]
 
-# RST_N is released with no relation to CLK, so its recovery and removal
-# paths are not timed. DOUT is loaded again at every rising edge, so a
-# release close to an edge can upset one output code at most.
+# RST_N is released with no relation to CLK and reaches only the two
+# synchroniser stages, which absorb a release close to an edge, so its
+# recovery and removal paths are not timed. The synchronised reset of the
+# DOUT registers is timed.
 set_false_path -from [get_ports RST_N]
 
 # ---------------------------------------------------------------------------
@@ -40,13 +41,15 @@ set_false_path -from [get_ports RST_N]
 # decoder gets its own share after the decision. The clock_gen bench times
 # the whole gap on transistors.
 
-set select [get_ports {SEL[*]}]
-set code   [get_ports {DOUT[*]}]
+# RST_SYNC_N drives the reset lines of the analog blocks and is timed as
+# DOUT is.
+set select     [get_ports {SEL[*]}]
+set registered [get_ports {DOUT[*] RST_SYNC_N}]
 set_max_delay [expr $decision_delay + $select_budget] -from $thermometer -to $select
-set_output_delay -clock CLK -max [expr $period * $io_fraction] $code
-set_output_delay -clock CLK -min 0                             $code
+set_output_delay -clock CLK -max [expr $period * $io_fraction] $registered
+set_output_delay -clock CLK -min 0                             $registered
 set_load 0.005 $select
-set_load 0.010 $code
+set_load 0.010 $registered
 
 # ---------------------------------------------------------------------------
 # Derate
