@@ -53,7 +53,7 @@ Xint1  cm cm dacp dacn vcmi vcmo v1p v1n vbp vcp vcn vbn
 +      ph1 ph1b ph1d ph1db ph2 ph2b rst rstb vdd_logic 0 integrator1
 Xint2  v1p v1n vcmi vcmo v2p v2n vbp vcp vcn vbn
 +      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb vdd_logic 0 integrator2
-Xquant cm cm v1p v1n v2p v2n vcmo tap28 tap0 vbn strobe
+Xquant cm cm v1p v1n v2p v2n vcmo tap28 tap0 vbn strobe rst
 +      q1 q2 q3 q4 q5 q6 q7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd_logic 0 quantizer
 Xdac   tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 sel0 sel1 sel2 sel3 sel4 sel5
 +      sel6 sel7 ph2d dacp dacn vdd_logic 0 dac_switches
@@ -72,7 +72,7 @@ Cw_strobe       strobe      0   30f
 * ---------------------------------------------------------------------------
 * Tap decoder on the SR latch outputs
 * ---------------------------------------------------------------------------
-* Each T bit comes from a kit inverter standing in for the latch NAND. The
+* Each T bit comes from a kit inverter standing in for the latch output. The
 * codes step 0 7 0 4 3 1 2 6 5 0, 2 ns after each falling CLK edge.
 
 Vlatch1 latch1 0 PWL(0 {vdd} 490.55n {vdd} 490.95n 0 803.05n 0 803.45n {vdd} 1115.55n {vdd} 1115.95n 0 2990.55n 0 2990.95n {vdd})
@@ -94,7 +94,7 @@ Xlatch7 latch7 0 0 vdd_logic vdd_logic t7 sky130_fd_sc_hd__inv_1
 Vreset          rst_n       0   PWL(0 0 100n 0 101n {vdd})
 
 Xdecoder t1 t2 t3 t4 t5 t6 t7 clk rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+        dout0 dout1 dout2 vdd_logic 0 tap_decoder
++        dout0 dout1 dout2 rst_sync_n vdd_logic 0 tap_decoder
 
 * Select wiring to the DAC, wire load estimate
 Cw_sel0         sel0        0   5f

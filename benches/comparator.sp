@@ -47,18 +47,18 @@ RSP  check_source  check  100
 * ===========================================================================
 * Both reference inputs sit on threshold tap 14, as in the quantizer. The
 * summer's 2 pF per side stands at each input, and T drives the tap decoder
-* with the thermometer code held at 3.
+* with the thermometer code held at 3. RST is held low.
 
 XREF vrefp vrefn r11 r12 r13 r14 r15 r16 r17 0 threshold_string
 CUP  inp 0 2p
 CUN  inn 0 2p
 
-XDUT inp inn r14 r14 vbn strobe t vdd 0 comparator
+XDUT inp inn r14 r14 vbn strobe 0 t vdd 0 comparator
 XDEC vdd vdd vdd t 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+    dout0 dout1 dout2 vdd 0 tap_decoder
++    dout0 dout1 dout2 rst_sync_n vdd 0 tap_decoder
 
 * Polarity check: threshold near +1/7 V from taps 16 and 12
-XPOL inp inn r16 r12 vbn check tcheck vdd 0 comparator
+XPOL inp inn r16 r12 vbn check 0 tcheck vdd 0 comparator
 XPLD tcheck 0 0 vdd vdd tcheck_load sky130_fd_sc_hd__inv_1
 
 .control

@@ -44,7 +44,8 @@ XTHR vrefp vrefn r11 r12 r13 r14 r15 r16 r17 0 threshold_string
 * Comparators
 * ===========================================================================
 * Each comparator has its own U about VDD/2, 1 kOhm and 80 fF a side as at
-* the summer output, so that all seven are searched in one run.
+* the summer output, so that all seven are searched in one run, with RST
+* held low.
 
 VUP1 up1_source    cm     0
 RUP1 up1_source    up1    1k
@@ -52,7 +53,7 @@ CUP1 up1           0      80f
 VUN1 un1_source    cm     0
 RUN1 un1_source    un1    1k
 CUN1 un1           0      80f
-XC1  up1 un1 r11 r17 vbn strobe t1 vdd 0 comparator
+XC1  up1 un1 r11 r17 vbn strobe 0 t1 vdd 0 comparator
 
 VUP2 up2_source    cm     0
 RUP2 up2_source    up2    1k
@@ -60,7 +61,7 @@ CUP2 up2           0      80f
 VUN2 un2_source    cm     0
 RUN2 un2_source    un2    1k
 CUN2 un2           0      80f
-XC2  up2 un2 r12 r16 vbn strobe t2 vdd 0 comparator
+XC2  up2 un2 r12 r16 vbn strobe 0 t2 vdd 0 comparator
 
 VUP3 up3_source    cm     0
 RUP3 up3_source    up3    1k
@@ -68,7 +69,7 @@ CUP3 up3           0      80f
 VUN3 un3_source    cm     0
 RUN3 un3_source    un3    1k
 CUN3 un3           0      80f
-XC3  up3 un3 r13 r15 vbn strobe t3 vdd 0 comparator
+XC3  up3 un3 r13 r15 vbn strobe 0 t3 vdd 0 comparator
 
 VUP4 up4_source    cm     0
 RUP4 up4_source    up4    1k
@@ -76,7 +77,7 @@ CUP4 up4           0      80f
 VUN4 un4_source    cm     0
 RUN4 un4_source    un4    1k
 CUN4 un4           0      80f
-XC4  up4 un4 r14 r14 vbn strobe t4 vdd 0 comparator
+XC4  up4 un4 r14 r14 vbn strobe 0 t4 vdd 0 comparator
 
 VUP5 up5_source    cm     0
 RUP5 up5_source    up5    1k
@@ -84,7 +85,7 @@ CUP5 up5           0      80f
 VUN5 un5_source    cm     0
 RUN5 un5_source    un5    1k
 CUN5 un5           0      80f
-XC5  up5 un5 r15 r13 vbn strobe t5 vdd 0 comparator
+XC5  up5 un5 r15 r13 vbn strobe 0 t5 vdd 0 comparator
 
 VUP6 up6_source    cm     0
 RUP6 up6_source    up6    1k
@@ -92,7 +93,7 @@ CUP6 up6           0      80f
 VUN6 un6_source    cm     0
 RUN6 un6_source    un6    1k
 CUN6 un6           0      80f
-XC6  up6 un6 r16 r12 vbn strobe t6 vdd 0 comparator
+XC6  up6 un6 r16 r12 vbn strobe 0 t6 vdd 0 comparator
 
 VUP7 up7_source    cm     0
 RUP7 up7_source    up7    1k
@@ -100,7 +101,7 @@ CUP7 up7           0      80f
 VUN7 un7_source    cm     0
 RUN7 un7_source    un7    1k
 CUN7 un7           0      80f
-XC7  up7 un7 r17 r11 vbn strobe t7 vdd 0 comparator
+XC7  up7 un7 r17 r11 vbn strobe 0 t7 vdd 0 comparator
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * comparator.spice
-* Preamplified StrongARM comparator with NAND latch
+* Preamplified StrongARM comparator with NOR latch
 * ---------------------------------------------------------------------------
 
-.subckt comparator INP INN REFP REFN VBN STROBE T VDD VSS
+.subckt comparator INP INN REFP REFN VBN STROBE RST T VDD VSS
 
 * ---------------------------------------------------------------------------
 * Preamplifier tails
@@ -99,15 +99,58 @@ Cw_preamp_a preamp_a VSS 1f
 Cw_preamp_b preamp_b VSS 1f
 
 * ---------------------------------------------------------------------------
-* Set-reset latch and output
+* Isolation inverters
 * ---------------------------------------------------------------------------
-* Buffers isolate the latch. A NAND input loads its node by an amount that
-* depends on the other input, which fed the last decision back as about
-* 5 mV of hysteresis.
-Xbufa  outa             VSS VSS VDD VDD set_b   sky130_fd_sc_hd__buf_1
-Xbufb  outb             VSS VSS VDD VDD reset_b sky130_fd_sc_hd__buf_1
-Xset   set_b   latch_b  VSS VSS VDD VDD latch   sky130_fd_sc_hd__nand2_1
-Xreset reset_b latch    VSS VSS VDD VDD latch_b sky130_fd_sc_hd__nand2_1
-Xout   latch_b      VSS VSS VDD VDD T       sky130_fd_sc_hd__inv_1
+* A latch gate hung on outa or outb loads it by an amount that depends on
+* the stored state, which fed the last decision back as hysteresis. Each
+* output therefore sees one inverter, whose own output stays low through
+* the precharge and the early regeneration whatever the latch holds. Sized
+* as the input stage of buf_1, the load that the offset was designed with.
+XIAN  set   outa   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
++ ad=0.151 as=0.151 pd=1.62 ps=1.62
+XIAP  set   outa   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
++ ad=0.229 as=0.229 pd=2.16 ps=2.16
+XIBN  clear outb   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
++ ad=0.151 as=0.151 pd=1.62 ps=1.62
+XIBP  clear outb   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
++ ad=0.229 as=0.229 pd=2.16 ps=2.16
+
+* ---------------------------------------------------------------------------
+* NOR set-reset latch
+* ---------------------------------------------------------------------------
+* T = NOR(clear, RST, hold_b) and hold_b = NOR(set, T). Both inverter
+* outputs are low during precharge, so the latch keeps the last decision.
+* RST forces T low whatever the StrongARM decides, and nothing fights it.
+* hold_b drives only one gate pair, so its NOR is small.
+XHN1  hold_b set    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHN2  hold_b T      VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHP1  hold_p set    VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP2  hold_b T      hold_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* T drives the tap decoder. The pull-up stack of three is 2 um a device,
+* about the strength of inv_1. hold_b sits next to T, because the other two
+* gates are static by the time it falls.
+XTN1  T     clear   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+XTN2  T     RST     VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+XTN3  T     hold_b  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+XTP1  out_p1 clear  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP2  out_p2 RST    out_p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP3  T     hold_b  out_p2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Wire load estimate
+Cw_set      set      VSS 0.5f
+Cw_clear    clear    VSS 0.5f
+Cw_hold_b   hold_b   VSS 0.5f
+Cw_t        T        VSS 1f
 
 .ends comparator
