@@ -227,30 +227,37 @@ def mim_unit(cell, x, y, dummy):
         cell.box("met4", middle_x - 1.1, middle_y - 1.1, middle_x + 1.1, middle_y + 1.1)
 
 
-def transmission_gate(cell, x, y, n_fingers, p_fingers, n_length, p_length, width=2):
+def transmission_gate(cell, x, y, n_fingers, p_fingers, n_length, p_length, width=2,
+                      n_width=None, p_width=None):
     """nfet below, pfet above, contact columns shared between them.
 
-    The even columns form terminal A and the odd ones terminal B. Returns
-    the ends of both straps and the two gate pads.
+    The even columns form terminal A and the odd ones terminal B. width
+    sets the row frame (straps and pfet height), so that narrower fingers
+    keep the straps, well and gate lines of their row. Returns the ends of
+    both straps and the two gate pads.
     """
-    n_columns, n_gate = cell.mos(x, y, "n", width, n_length, n_fingers, "below", lvt=True)
+    n_width = n_width or width
+    p_width = p_width or width
+    n_columns, n_gate = cell.mos(x, y, "n", n_width, n_length, n_fingers, "below", lvt=True)
     p_y = y + width + 1.6
-    p_columns, p_gate = cell.mos(x, p_y, "p", width, p_length, p_fingers, "above", lvt=True)
+    p_columns, p_gate = cell.mos(x, p_y, "p", p_width, p_length, p_fingers, "above", lvt=True)
     strap_a, strap_b = y + width + 0.5, y + width + 1.1
     left, right = p_columns[0] - 0.5, p_columns[-1] + 0.5
     cell.hwire("met2", left - 0.25, right, strap_a, 0.3)
     cell.hwire("met2", left, right + 0.25, strap_b, 0.3)
     for i, column in enumerate(p_columns):
         bottom = y if i < len(n_columns) else strap_a - 0.25
-        cell.box("met1", column - 0.13, bottom, column + 0.13, p_y + width)
+        cell.box("met1", column - 0.13, bottom, column + 0.13, p_y + p_width)
         cell.via(column, strap_a if i % 2 == 0 else strap_b, "met1", "met2")
     return (left, strap_a), (right, strap_b), n_gate, p_gate
 
 
 def switch(cell, x, y, gate, n_lines, p_lines, width=2):
     """One transmission gate with its gates dropped to the phase lines."""
-    name, a, b, n_net, p_net, n_fingers, p_fingers = gate
-    end_a, end_b, n_gate, p_gate = transmission_gate(cell, x, y, n_fingers, p_fingers, 0.15, 0.35, width)
+    name, a, b, n_net, p_net, n_fingers, p_fingers, *widths = gate
+    n_width, p_width = widths or (width, width)
+    end_a, end_b, n_gate, p_gate = transmission_gate(cell, x, y, n_fingers, p_fingers, 0.15, 0.35, width,
+                                                     n_width, p_width)
     cell.vwire("met1", n_gate[0], n_lines[n_net] - 0.16, n_gate[1], 0.32)
     cell.via(n_gate[0], n_lines[n_net], "met1", "met2")
     cell.vwire("met1", p_gate[0], p_gate[1], p_lines[p_net] + 0.16, 0.32)
@@ -282,7 +289,7 @@ def draw_sc_integrator1(layout):
 
     vdd_rail = 14.4
     channel_y = vdd_rail + 1.4
-    track = {"VCMI": channel_y}
+    track = {"VCMI": channel_y, "VCMO": channel_y}
     for k in range(4):
         track[top_nets[k]] = channel_y + 0.9 * (k + 1)
         track[bottom_nets[k]] = channel_y + 0.9 * (k + 1)
@@ -366,23 +373,30 @@ def draw_sc_integrator1(layout):
     # runs between the switches and the array.
     n_lines = {"PH1D": 1.0, "PH1": 1.6, "PH2": 2.2, "RST": 2.8}
     p_lines = {"RSTB": 11.2, "PH2B": 11.8, "PH1B": 12.4, "PH1DB": 13.0}
+    # The clamps flank the shorts with their OTA terminal on the side next
+    # to the short, and STN is turned round, so that each summing node and
+    # each output sees the same nets beside its columns as its partner.
     row_y = 3.9
-    gates = [  # name, A, B, n gate, p gate, n fingers, p fingers
-        ("STP", "TOPP", "VCMI", "PH1", "PH1B", 1, 1),
-        ("SVP", "TOPP", "OTA_INN", "PH2", "PH2B", 1, 1),
-        ("RIN", "OTA_INP", "OTA_INN", "RST", "RSTB", 1, 1),
-        ("SVN", "TOPN", "OTA_INP", "PH2", "PH2B", 1, 1),
-        ("STN", "TOPN", "VCMI", "PH1", "PH1B", 1, 1),
-        ("ROU", "OTA_OUTP", "OTA_OUTN", "RST", "RSTB", 1, 3),
-        ("SIP", "INP", "DACP", "PH1D", "PH1DB", 2, 6),
-        ("SIN", "INN", "DACN", "PH1D", "PH1DB", 2, 6),
+    gates = [  # name, A, B, n gate, p gate, n fingers, p fingers, n width, p width
+        ("STP",  "TOPP",     "VCMI",     "PH1",  "PH1B",  1, 1, 2, 2),
+        ("SVP",  "TOPP",     "OTA_INN",  "PH2",  "PH2B",  1, 1, 2, 2),
+        ("RIP",  "VCMI",     "OTA_INP",  "RST",  "RSTB",  1, 1, 1, 1),
+        ("RIN",  "OTA_INP",  "OTA_INN",  "RST",  "RSTB",  1, 1, 2, 2),
+        ("RIN2", "OTA_INN",  "VCMI",     "RST",  "RSTB",  1, 1, 1, 1),
+        ("SVN",  "TOPN",     "OTA_INP",  "PH2",  "PH2B",  1, 1, 2, 2),
+        ("STN",  "VCMI",     "TOPN",     "PH1",  "PH1B",  1, 1, 2, 2),
+        ("RCP",  "VCMO",     "OTA_OUTP", "RST",  "RSTB",  1, 1, 1, 2),
+        ("ROU",  "OTA_OUTP", "OTA_OUTN", "RST",  "RSTB",  1, 3, 2, 2),
+        ("RCN",  "OTA_OUTN", "VCMO",     "RST",  "RSTB",  1, 1, 1, 2),
+        ("SIP",  "INP",      "DACP",     "PH1D", "PH1DB", 2, 6, 2, 2),
+        ("SIN",  "INN",      "DACN",     "PH1D", "PH1DB", 2, 6, 2, 2),
     ]
     x = array_x + pitch
     left_end = right_start = None
     ends = {}
     inputs = {}
     for gate in gates:
-        if gate[0] == "ROU":
+        if gate[0] == "RCP":
             left_end = x
             x = array_x + 4.5 * pitch
             right_start = x
@@ -407,6 +421,13 @@ def draw_sc_integrator1(layout):
     sc.label("met3", "VCMI", min(ends["VCMI"]), track["VCMI"])
     vcmi = (min(ends["VCMI"]), track["VCMI"])
 
+    # VCMO shares the VCMI height right of the input group and leaves past
+    # the bottom-plate buses, where the assembly picks it up on metal 4.
+    vcmo = (bus_right["OTA_OUTN"] + 2.0, track["VCMO"])
+    sc.hwire("met3", min(ends["VCMO"]) - 0.25, vcmo[0] + 0.25, track["VCMO"], 0.5)
+    sc.via(*vcmo, "met3", "met4")
+    sc.label("met3", "VCMO", *vcmo)
+
     # Gate lines, supply rails and wells
     block_left = array_x
     for lines in (n_lines, p_lines):
@@ -425,7 +446,7 @@ def draw_sc_integrator1(layout):
     sc.via(strap, 0.3, "met1", "met4")
     sc.pins = {"left": bus_left, "right": bus_right, "top": top_bus, "right_top": right_bus,
                "lines": {**n_lines, **p_lines, "VSS": 0.3, "VDD": vdd_rail}, "block": block_left,
-               "inputs": inputs, "vcmi": vcmi}
+               "inputs": inputs, "vcmi": vcmi, "vcmo": vcmo}
     return sc
 
 
@@ -631,7 +652,8 @@ def draw_ota1(layout):
         if net in PORTS_OTA1:
             ota.label("met3", net, bus[net], (min(heights) + max(heights)) / 2)
     ota.pins = {"bus": bus, "extent": {net: (min(h), max(h)) for net, h in extent.items()},
-                "lines": {**n_lines, **p_lines}, "rails": rails, "cmx": track["CMX"]}
+                "lines": {**n_lines, **p_lines}, "rails": rails, "cmx": track["CMX"],
+                "amplifier_top": amplifier_top}
     return ota
 
 
@@ -698,6 +720,18 @@ def draw_integrator1(layout, sc, ota):
     top.via(bus["CMC"], height, "met3", "met4")
     top.hwire("met4", bus["CMC"] - 0.25, bus["CMX"] + 0.25, height, 0.5)
     top.via(bus["CMX"], height, "met3", "met4")
+
+    # -----------------------------------------------------------------------
+    # Common-mode level, metal 4 up the far right
+    # -----------------------------------------------------------------------
+    # The run turns left in the free band between the amplifier rows and
+    # the CMFB, below the CMFB capacitor stubs, and climbs to the VCMO bus.
+    x, low = sc.pins["vcmo"]
+    height = ota.pins["amplifier_top"] + 0.5 + lift
+    top.vwire("met4", x, low - 0.25, height + 0.25, 0.5)
+    top.hwire("met4", bus["VCMO"] - 0.25, x + 0.25, height, 0.5)
+    top.vwire("met4", bus["VCMO"], height - 0.25, extent["VCMO"][0] + 0.25, 0.5)
+    top.via(bus["VCMO"], extent["VCMO"][0], "met3", "met4")
 
     # -----------------------------------------------------------------------
     # Ports of the sub-cells that are ports here
