@@ -92,7 +92,7 @@ RRSB  RSBS RSTB 100
 * Tian injection: a series source on each side and a current into the load
 * side, driven in antiphase for the differential loop.
 
-XDM   DSUMP DSUMN DYP DYN DCM DCM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
+XDM   DSUMP DSUMN DYP DYN DCM DCM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota1
 VDIP  DOUTP DYP dc 0 ac {vac}
 VDIN  DOUTN DYN dc 0 ac {-vac}
 IDIP  0 DOUTP dc 0 ac {iac}
@@ -122,7 +122,7 @@ RDH   DHOLD DCM 1G
 * ============================================================================
 * Tian injection between the CMFB output and the sink gates
 
-XCM   CSUMP CSUMN COUTP COUTN CCY CCX VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
+XCM   CSUMP CSUMN COUTP COUTN CCY CCX VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota1
 VCI   CCX  CCY dc 0 ac {vac}
 ICI   0    CCX dc 0 ac {iac}
 XCS   CSUMP CSUMN COUTP COUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB VDD 0

@@ -17,7 +17,7 @@
 * output noise over the gain from that source is the OTA's input noise
 * whatever the feedback network.
 
-XOTA AINP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B VDD 0 ota1
+XOTA AINP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota1
 VNIN AINP SUMP dc 0 ac 1
 XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD 0
 + sc_integrator1

@@ -78,7 +78,7 @@ RRSB  RSBS RSTB 100
 * Tian injection: a series source on each side and a current into the load
 * side, driven in antiphase for the differential loop.
 
-XDM   DSUMP DSUMN DYP DYN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B VDD 0 ota2
+XDM   DSUMP DSUMN DYP DYN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota2
 VDIP  DOUTP DYP dc 0 ac {vac}
 VDIN  DOUTN DYN dc 0 ac {-vac}
 IDIP  0 DOUTP dc 0 ac {iac}
@@ -108,7 +108,7 @@ RDH   DHOLD XDM.CMC 1G
 * Tian injection between the CMFB capacitors and the sink gates
 
 XCA   CSUMP CSUMN COUTP COUTN CCX VBP VCP VCN VDD 0 ota2_amplifier
-XCF   COUTP COUTN CCY VCMO VBN PH1 PH1B PH2 PH2B VDD 0 ota2_cmfb
+XCF   COUTP COUTN CCY VCMO VBN PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota2_cmfb
 VCI   CCX  CCY dc 0 ac {vac}
 ICI   0    CCX dc 0 ac {iac}
 XCS   CSUMP CSUMN COUTP COUTN VCMO VCMI PH1 PH1B PH2 PH2B RST RSTB VDD 0

@@ -17,7 +17,7 @@
 * output noise over the gain from that source is the OTA's input noise
 * whatever the feedback network.
 
-XOTA AINP SUMN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B VDD 0 ota2
+XOTA AINP SUMN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota2
 VNIN AINP SUMP dc 0 ac 1
 XSC  VXP VXN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD 0
 + sc_integrator2

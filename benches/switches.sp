@@ -163,13 +163,13 @@ ISPUN  0 spun   dc 0 ac 1
 
 RC1M  sig_source c1vcmo  1k
 RC1I  cmi_source c1in    1k
-XOTA1 c1in c1in c1outp c1outn c1cm c1cm c1vcmo vdd vdd 0 0 on off on off vdd 0 ota1
+XOTA1 c1in c1in c1outp c1outn c1cm c1cm c1vcmo vdd vdd 0 0 on off on off off on vdd 0 ota1
 IC1P  0 c1outp dc 0 ac 1
 IC1N  0 c1outn dc 0 ac 1
 
 RC2M  sig_source c2vcmo  1k
 RC2I  cmi_source c2in    1k
-XOTA2 c2in c2in c2outp c2outn c2vcmo vdd vdd 0 0 on off on off vdd 0 ota2
+XOTA2 c2in c2in c2outp c2outn c2vcmo vdd vdd 0 0 on off on off off on vdd 0 ota2
 IC2P  0 c2outp dc 0 ac 1
 IC2N  0 c2outn dc 0 ac 1
 

@@ -6,7 +6,7 @@
 * CMX is the CMFB output and CMC the sink gates. They are separate pins so
 * that the loop bench can open the common-mode loop, and integrator1 joins
 * them.
-.subckt ota1 INP INN OUTP OUTN CMX CMC VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B
+.subckt ota1 INP INN OUTP OUTN CMX CMC VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB
 + VDD VSS
 
 * ============================================================================
@@ -140,5 +140,11 @@ XS2CN VCMO PH2  RFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 XS2CP VCMO PH2B RFN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2DN VREF PH2  RBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2DP VREF PH2B RBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Reset holds CMX at VREF, its level when the outputs sit at VCMO, so that
+* the sense caps leave reset charged to their balance and the sinks do not
+* drag the outputs and VCMO at the operating point
+XRMN CMX  RST  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRMP CMX  RSTB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ota1

@@ -8,9 +8,9 @@
 * ============================================================================
 * Amplifier and CMFB are separate subcells, so that the loop testbench can
 * open the common-mode loop at CMC.
-.subckt ota2 INP INN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B VDD VSS
+.subckt ota2 INP INN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B RST RSTB VDD VSS
 XAMP INP INN OUTP OUTN CMC VBP VCP VCN VDD VSS ota2_amplifier
-XCMF OUTP OUTN CMC VCMO VBN PH1 PH1B PH2 PH2B VDD VSS ota2_cmfb
+XCMF OUTP OUTN CMC VCMO VBN PH1 PH1B PH2 PH2B RST RSTB VDD VSS ota2_cmfb
 .ends ota2
 
 * ============================================================================
@@ -74,7 +74,7 @@ Cw_outn OUTN VSS 5f
 * ============================================================================
 * Switched-capacitor common-mode feedback
 * ============================================================================
-.subckt ota2_cmfb OUTP OUTN CMC VCMO VBN PH1 PH1B PH2 PH2B VDD VSS
+.subckt ota2_cmfb OUTP OUTN CMC VCMO VBN PH1 PH1B PH2 PH2B RST RSTB VDD VSS
 * Sense caps hold the control level through both phases
 XCCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -103,6 +103,10 @@ XS2CN VCMO PH2 RFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XS2CP VCMO PH2B RFN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2DN VBN PH2 RBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2DP VBN PH2B RBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Reset holds CMC at VBN, its level when the outputs sit at VCMO
+XRMN CMC  RST  VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRMP CMC  RSTB VBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire load estimate
 Cw_cmc CMC VSS 3f
