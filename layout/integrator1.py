@@ -501,7 +501,8 @@ OTA_ROWS = [
 ]
 
 OTA_BUSES = ["INP", "INN", "TAIL", "FOLDP", "FOLDN", "SRCP", "SRCN", "OUTP", "OUTN", "CMC",
-             "VCN", "VBP", "VCP", "VDD", "VSS", "CMX", "VCMO", "VREF", "PH1", "PH1B", "PH2", "PH2B"]
+             "VCN", "VBP", "VCP", "VDD", "VSS", "CMX", "VCMO", "VREF", "PH1", "PH1B", "PH2", "PH2B",
+             "RST", "RSTB"]
 
 CMFB_SWITCHES = [
     ("S1A", "OUTP", "RFP", "PH1", "PH1B", 1, 1),
@@ -512,12 +513,13 @@ CMFB_SWITCHES = [
     ("S2B", "VREF", "RBP", "PH2", "PH2B", 1, 1),
     ("S2C", "VCMO", "RFN", "PH2", "PH2B", 1, 1),
     ("S2D", "VREF", "RBN", "PH2", "PH2B", 1, 1),
+    ("RM", "VREF", "CMX", "RST", "RSTB", 1, 1),
 ]
 
 # Capacitors: top plate, bottom plate, side
 CMFB_CAPACITORS = [("OUTP", "CMX", 8.0), ("OUTN", "CMX", 8.0), ("RFP", "RBP", MIM), ("RFN", "RBN", MIM)]
 PORTS_OTA1 = ["INP", "INN", "OUTP", "OUTN", "CMX", "CMC", "VCMO", "VBP", "VCP", "VCN", "VREF",
-              "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS"]
+              "PH1", "PH1B", "PH2", "PH2B", "RST", "RSTB", "VDD", "VSS"]
 
 
 def draw_ota1(layout):
@@ -575,8 +577,8 @@ def draw_ota1(layout):
     # without crossing them.
     base = max(bus.values()) + 2.0
     floor = amplifier_top + 1.0
-    n_lines = {"PH1": floor + 1.2, "PH2": floor + 1.8}
-    p_lines = {"PH2B": floor + 7.4, "PH1B": floor + 8.0}
+    n_lines = {"PH1": floor + 0.9, "PH2": floor + 1.5, "RST": floor + 2.1}
+    p_lines = {"RSTB": floor + 7.4, "PH2B": floor + 8.0, "PH1B": floor + 8.6}
     x = base
     ends = {}
     for gate in CMFB_SWITCHES:
@@ -584,14 +586,15 @@ def draw_ota1(layout):
         for net, end in ports.items():
             ends.setdefault(net, []).append(end)
     cmfb_right = x
-    ota.tap_row(base - 0.5, cmfb_right, floor + 0.3, "p")
+    substrate_rail = floor + 0.3
+    ota.tap_row(base - 0.5, cmfb_right, substrate_rail, "p")
     rail = floor + 9.4
     ota.tap_row(base - 0.5, cmfb_right, rail, "n")
     ota.box("nwell", base - 1.0, floor + 2.9 + 1 + 1.2, cmfb_right + 0.3, rail + 0.6)
     for net, height in list(n_lines.items()) + list(p_lines.items()):
         ota.hwire("met2", bus[net] - 0.2, cmfb_right, height, 0.3)
         ota.via(bus[net], height, "met2", "met3")
-    for net, height in (("VSS", floor + 0.3), ("VDD", rail)):
+    for net, height in (("VSS", substrate_rail), ("VDD", rail)):
         ota.hwire("met1", bus[net] - 0.2, base, height, 0.4)
         ota.via(bus[net], height, "met1", "met3")
 
@@ -635,7 +638,7 @@ def draw_ota1(layout):
     # Amplifier wires to their buses
     # -----------------------------------------------------------------------
     extent = {net: [track[net]] if net in track else [] for net in bus}
-    extent["VSS"] += [n_lines["PH1"] - 0.9]
+    extent["VSS"] += [substrate_rail]
     extent["VDD"] += [rail]
     for net in n_lines:
         extent[net] += [n_lines[net]]
@@ -693,10 +696,11 @@ def draw_integrator1(layout, sc, ota):
         top.label("met4", ota_net, x, height - 2.0)
 
     # -----------------------------------------------------------------------
-    # Phases and supplies, metal 3 up the far left
+    # Phases, resets and supplies, metal 3 up the far left
     # -----------------------------------------------------------------------
     risers = [("VSS", "met1", ota.pins["rails"]["VSS"]), ("PH1", "met2", ota.pins["lines"]["PH1"]),
-              ("PH2", "met2", ota.pins["lines"]["PH2"]), ("PH2B", "met2", ota.pins["lines"]["PH2B"]),
+              ("PH2", "met2", ota.pins["lines"]["PH2"]), ("RST", "met2", ota.pins["lines"]["RST"]),
+              ("RSTB", "met2", ota.pins["lines"]["RSTB"]), ("PH2B", "met2", ota.pins["lines"]["PH2B"]),
               ("PH1B", "met2", ota.pins["lines"]["PH1B"]), ("VDD", "met1", ota.pins["rails"]["VDD"])]
     for k, (net, layer, height) in enumerate(risers):
         x = -1.0 - k
@@ -740,7 +744,7 @@ def draw_integrator1(layout, sc, ota):
         top.label("met3", net, bus[net], sum(extent[net]) / 2)
     for net in ("DACP", "DACN"):
         top.label("met4", net, sc.pins["right"][net], sc.pins["right_top"] - 3.0)
-    for net in ("PH1D", "PH1DB", "RST", "RSTB"):
+    for net in ("PH1D", "PH1DB"):
         top.label("met2", net, sc.pins["block"] + 0.2, sc.pins["lines"][net])
     for net, (x, y) in sc.pins["inputs"].items():
         top.label("met2", net, x, y)
