@@ -698,10 +698,12 @@ def draw_integrator1(layout, sc, ota):
     # -----------------------------------------------------------------------
     # Phases, resets and supplies, metal 3 up the far left
     # -----------------------------------------------------------------------
+    # The reset risers run outside VDD, so that the phase risers keep their
+    # places and the reset lines stay farthest from the SUMN bus.
     risers = [("VSS", "met1", ota.pins["rails"]["VSS"]), ("PH1", "met2", ota.pins["lines"]["PH1"]),
-              ("PH2", "met2", ota.pins["lines"]["PH2"]), ("RST", "met2", ota.pins["lines"]["RST"]),
-              ("RSTB", "met2", ota.pins["lines"]["RSTB"]), ("PH2B", "met2", ota.pins["lines"]["PH2B"]),
-              ("PH1B", "met2", ota.pins["lines"]["PH1B"]), ("VDD", "met1", ota.pins["rails"]["VDD"])]
+              ("PH2", "met2", ota.pins["lines"]["PH2"]), ("PH2B", "met2", ota.pins["lines"]["PH2B"]),
+              ("PH1B", "met2", ota.pins["lines"]["PH1B"]), ("VDD", "met1", ota.pins["rails"]["VDD"]),
+              ("RST", "met2", ota.pins["lines"]["RST"]), ("RSTB", "met2", ota.pins["lines"]["RSTB"])]
     for k, (net, layer, height) in enumerate(risers):
         x = -1.0 - k
         low = sc.pins["lines"][net]
