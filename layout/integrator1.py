@@ -588,7 +588,9 @@ def draw_ota1(layout):
     cmfb_right = x
     substrate_rail = floor + 0.3
     ota.tap_row(base - 0.5, cmfb_right, substrate_rail, "p")
-    rail = floor + 9.4
+    # OUTP, the lowest track above the rail, is the only output beside the
+    # top gate line, so the rail is kept 1.4 um above that line.
+    rail = floor + 10.0
     ota.tap_row(base - 0.5, cmfb_right, rail, "n")
     ota.box("nwell", base - 1.0, floor + 2.9 + 1 + 1.2, cmfb_right + 0.3, rail + 0.6)
     for net, height in list(n_lines.items()) + list(p_lines.items()):
