@@ -59,7 +59,14 @@ The first comparator drove the NAND SR latch straight from the StrongARM
 outputs. A NAND input loads its node by an amount that depends on the state
 of the other input, which fed the last decision back into the next one as
 about 5 mV of hysteresis in the comparator bench. A kit buffer
-(sky130_fd_sc_hd__buf_1) now isolates each StrongARM output from the latch.
+(sky130_fd_sc_hd__buf_1) then isolated each StrongARM output from the latch.
+The latch is now a NOR latch of the project's own devices behind one
+inverter on each StrongARM output. The inverter's output stays low through
+the precharge and the start of regeneration whatever the latch holds, so the
+load does not depend on the state. A copy of the comparator deck that sets
+the latch state by ``.ic`` and bisects the middle comparator at tt gave the
+same offset within its 5 uV step with the latch holding a one and a zero,
+as the buffered NAND latch did.
 
 5. CMFB hold level in the loop benches
 --------------------------------------
@@ -345,3 +352,23 @@ The first modulator bench with the model at tt printed agreement_fast_mv =
 unmeasured because a value that far below a 5 mV limit looked like a
 missing unit prefix. Both figures are in millivolts, so the bench lists them
 in as_printed beside the conversion errors.
+
+27. Tie cell in the decoder netlist
+-----------------------------------
+
+The first netlist of the decoder with the reset synchroniser stopped in
+tools/yosys_to_spice.py, because the synchroniser's first D input is a
+constant one and Yosys's hilomap gave it a conb_1 cell whose LO pin was left
+unconnected. The conb_1 SPICE model holds two resistors and no MOSFET, so
+hilomap was dropped from mk/logic.mk and constants are written as the VDD
+and VSS nets.
+
+28. Select slack of the flow's speed mapping
+--------------------------------------------
+
+With DOUT taken from the select index, the stock flow's speed script shared
+select gates with the DOUT encoder and put T7 to SEL2 through a nor4b cell.
+The slow-corner setup slack fell from 0.2745 ns to 0.0700 ns (``python3 -m
+agrelta.flow``), still met but close to zero. The flow now maps for area
+(ABC_AREA = 1), as mk/logic.mk does for the transistor netlist, and the same
+run gave 0.5633 ns.

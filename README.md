@@ -169,9 +169,10 @@ The repository is laid out as below.
 | Path         | Contents |
 |--------------|----------|
 | spice/       | one cell a file, the leaves and the parents integrator1, integrator2, quantizer and agrelta |
-| rtl/         | tap_decoder.sv, from which `make netlist` writes spice/tap_decoder.spice with Yosys on kit cells |
+| rtl/         | tap_decoder.sv, from which `make netlist` writes spice/tap_decoder.spice with Yosys on kit cells, mapped for the fewest MOSFETs |
 | benches/     | ngspice decks of the block benches and the start-up bench |
 | agrelta/     | whole-circuit deck, modulator and start-up measurements, the behavioural model, its block runs and SNDR routine, the logic bench and flow commands |
+| tools/       | Yosys netlist to kit-cell SPICE, and the Liberty copy with MOSFET counts as areas that the decoder map reads |
 | flow/        | stock OpenROAD flow settings, timing constraints and the one-corner timing script of the tap decoder |
 | layout/      | klayout.db script of the drawn first integrator and its picture |
 | crossings/   | corners at the crossings of the specification's ranges |
