@@ -9,12 +9,12 @@ export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/tap_decoder.sv
 export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # Area mapping, as for the transistor netlist. The speed script merged the
 # select gates with the DOUT encoder and left 0.07 ns of select slack at the
 # slow corner, against 0.56 ns with this setting.
 export ABC_AREA           = 1
-export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # ---------------------------------------------------------------------------
 # Corners
