@@ -136,7 +136,8 @@ let rise_edge = 20e-9 + 4*period - 5e-9
 
 foreach edge ph1d_off ph1db_off ph2_on ph2b_on ph1_fall ph1d_fall strobe_rise ph2d_rise
 +            ph2d_off ph2db_off ph1_on ph1b_on ph1d_on ph1db_on ph2_fall ph2d_fall
-+            strobe_fall ph1_rise
++            strobe_fall ph1_rise ph1b_rise ph1db_rise ph2_rise ph2b_fall ph2db_fall
++            ph2b_rise ph2db_rise ph1d_rise ph1b_fall ph1db_fall
   let $edge = -1
 end
 
@@ -160,9 +161,21 @@ meas tran ph2d_fall   when v(ph2d)=$&mid     fall=1 td=$&rise_edge
 meas tran strobe_fall when v(strobe)=$&mid   fall=1 td=$&rise_edge
 meas tran ph1_rise    when v(ph1)=$&mid      rise=1 td=$&rise_edge
 
+meas tran ph1b_rise   when v(ph1b)=$&mid     rise=1 td=$&fall_edge
+meas tran ph1db_rise  when v(ph1db)=$&mid    rise=1 td=$&fall_edge
+meas tran ph2_rise    when v(ph2)=$&mid      rise=1 td=$&fall_edge
+meas tran ph2b_fall   when v(ph2b)=$&mid     fall=1 td=$&fall_edge
+meas tran ph2db_fall  when v(ph2db)=$&mid    fall=1 td=$&fall_edge
+meas tran ph2b_rise   when v(ph2b)=$&mid     rise=1 td=$&rise_edge
+meas tran ph2db_rise  when v(ph2db)=$&mid    rise=1 td=$&rise_edge
+meas tran ph1d_rise   when v(ph1d)=$&mid     rise=1 td=$&rise_edge
+meas tran ph1b_fall   when v(ph1b)=$&mid     fall=1 td=$&rise_edge
+meas tran ph1db_fall  when v(ph1db)=$&mid    fall=1 td=$&rise_edge
+
 foreach edge ph1d_off ph1db_off ph2_on ph2b_on ph1_fall ph1d_fall strobe_rise ph2d_rise
 +            ph2d_off ph2db_off ph1_on ph1b_on ph1d_on ph1db_on ph2_fall ph2d_fall
-+            strobe_fall ph1_rise
++            strobe_fall ph1_rise ph1b_rise ph1db_rise ph2_rise ph2b_fall ph2db_fall
++            ph2b_rise ph2db_rise ph1d_rise ph1b_fall ph1db_fall
   if $edge lt 0
     echo "error: edge $edge not found"
     let failed = failed + 1
@@ -218,6 +231,22 @@ if ph1_rise lt strobe_fall
   let order_errors = order_errors + 1
 end
 
+* A complement must cross mid-supply no later than its true phase at both
+* edges of every phase.
+let lags = vector(8)
+let lags[0] = ph1b_rise - ph1_fall
+let lags[1] = ph1db_rise - ph1d_fall
+let lags[2] = ph2b_fall - ph2_rise
+let lags[3] = ph2db_fall - ph2d_rise
+let lags[4] = ph2b_rise - ph2_fall
+let lags[5] = ph2db_rise - ph2d_fall
+let lags[6] = ph1b_fall - ph1_rise
+let lags[7] = ph1db_fall - ph1d_rise
+let complement_lag = vecmax(lags)
+if complement_lag gt 0
+  let order_errors = order_errors + 1
+end
+
 let strobe_to_ph2d = ph2d_rise - strobe_rise
 let strobe_to_ph1d = ph1d_fall - strobe_rise
 
@@ -231,6 +260,9 @@ let strobe_to_ph1d = ph1d_fall - strobe_rise
 let input_lead   = ph1_fall + period - ph2d_fall
 let dac_lead     = ph2_fall - strobe_fall
 let strobe_after = strobe_rise - ph1_fall
+
+* Time that OTA1 has with the DAC taps on Cs1
+let phase2_window = ph2_fall - ph2d_rise
 
 * ---------------------------------------------------------------------------
 * Supply current over two cycles
@@ -313,6 +345,8 @@ let strobe_to_ph1d_ns = strobe_to_ph1d*1e9
 let input_lead_ns     = input_lead*1e9
 let dac_lead_ns       = dac_lead*1e9
 let strobe_after_ns   = strobe_after*1e9
+let complement_lag_ns = complement_lag*1e9
+let phase2_window_ns  = phase2_window*1e9
 let decoder_delay_ns  = decoder_delay*1e9
 
 echo "gap_ns = $&gap_ns"
@@ -323,6 +357,8 @@ echo "strobe_to_ph1d_ns = $&strobe_to_ph1d_ns"
 echo "input_lead_ns = $&input_lead_ns"
 echo "dac_lead_ns = $&dac_lead_ns"
 echo "strobe_after_ph1_ns = $&strobe_after_ns"
+echo "complement_lag_ns = $&complement_lag_ns"
+echo "phase2_window_ns = $&phase2_window_ns"
 echo "decoder_delay_ns = $&decoder_delay_ns"
 echo "select_margin = $&select_margin"
 echo "order_errors = $&order_errors"
