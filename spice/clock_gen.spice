@@ -9,89 +9,171 @@
 * Clock input
 * ---------------------------------------------------------------------------
 
-Xclock_in      CLK            VSS VSS VDD VDD clock_n        sky130_fd_sc_hd__inv_2
-Xclock_true    clock_n        VSS VSS VDD VDD clock          sky130_fd_sc_hd__inv_2
-* One extra stage holds phase 2 on until STROBE has fallen at the rising
-* CLK edge, so the comparators precharge while U is still reset.
-Xclock_late    clock_n        VSS VSS VDD VDD clock_n_late   sky130_fd_sc_hd__buf_1
+* Short pMOS in the logic are drawn at 0.18 um, because pfet_01v8 at
+* 0.15 um leaks about 7 uA over the cell at ff, 125 C.
+* Phase 1 is gated by CLK itself and phase 2 and STROBE by clock_n, which
+* keeps STROBE within 2.7 ns of the falling CLK edge at slow_cold.
+* 1.3 / 2.6 um for two gates
+Xn_clock_n        clock_n        CLK            VSS            VSS sky130_fd_pr__nfet_01v8     w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18  ps=3.18
+Xp_clock_n        clock_n        CLK            VDD            VDD sky130_fd_pr__pfet_01v8     w=2.6  l=0.18 ad=0.754 as=0.754 pd=5.78  ps=5.78
 
 * ---------------------------------------------------------------------------
 * Phase 1
 * ---------------------------------------------------------------------------
 
-Xgate1         clock          enable1 VSS VSS VDD VDD phase1_n sky130_fd_sc_hd__nand2_2
-Xinv1          phase1_n       VSS VSS VDD VDD phase1         sky130_fd_sc_hd__inv_2
+* Gate and buffer, 2 / 2 um NAND and 2 / 4 um inverter for two drivers
+Xna_phase1_n      phase1_n       enable1        phase1_n_stack VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xnb_phase1_n      phase1_n_stack CLK            VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpa_phase1_n      phase1_n       enable1        VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpb_phase1_n      phase1_n       CLK            VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xn_phase1         phase1         phase1_n       VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xp_phase1         phase1         phase1_n       VDD            VDD sky130_fd_pr__pfet_01v8     w=4    l=0.18 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* PH1D falls four delay cells after PH1 and rises with it, so the bottom
-* plates of Cs1 and Cs2 open well after their top plates and after the
-* strobe.
-Xhold1_a       phase1         VSS VSS VDD VDD hold1_a        sky130_fd_sc_hd__dlygate4sd3_1
-Xhold1_b       hold1_a        VSS VSS VDD VDD hold1_b        sky130_fd_sc_hd__dlygate4sd3_1
-Xhold1_c       hold1_b        VSS VSS VDD VDD hold1_c        sky130_fd_sc_hd__dlygate4sd3_1
-Xhold1_d       hold1_c        VSS VSS VDD VDD phase1_hold    sky130_fd_sc_hd__dlygate4sd3_1
-Xmerge1        phase1         phase1_hold VSS VSS VDD VDD phase1d sky130_fd_sc_hd__or2_2
+* Strobe wait, 0.42 / 0.85 um lvt for about 0.85 ns after PH1
+Xn_phase1_late    phase1_late    phase1_n       VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.85 ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_phase1_late    phase1_late    phase1_n       VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.85 ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xn_phase1_late_n  phase1_late_n  phase1_late    VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.85 ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_phase1_late_n  phase1_late_n  phase1_late    VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.85 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* PH1D hold, 0.42 / 1.4 um lvt for about 1.3 ns after STROBE
+Xn_phase1_hold    phase1_hold    phase1_late_n  VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_phase1_hold    phase1_hold    phase1_late_n  VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.4  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xn_phase1_hold_n  phase1_hold_n  phase1_hold    VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_phase1_hold_n  phase1_hold_n  phase1_hold    VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.4  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* PH1D falls after the hold and rises with PH1, 2 / 2 um for two drivers
+Xna_phase1d       phase1d        phase1_n       phase1d_stack  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xnb_phase1d       phase1d_stack  phase1_hold_n  VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpa_phase1d       phase1d        phase1_n       VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpb_phase1d       phase1d        phase1_hold_n  VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------------------
 * Phase 2
 * ---------------------------------------------------------------------------
 
-Xgate2         clock_n_late   enable2 VSS VSS VDD VDD phase2_n sky130_fd_sc_hd__nand2_2
-Xinv2          phase2_n       VSS VSS VDD VDD phase2         sky130_fd_sc_hd__inv_2
+* The 1 / 1 um gate lets PH2 fall about 0.2 ns after STROBE at the rising
+* CLK edge, so the comparators precharge while U is still reset.
+Xna_phase2_n      phase2_n       enable2        phase2_n_stack VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xnb_phase2_n      phase2_n_stack clock_n        VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xpa_phase2_n      phase2_n       enable2        VDD            VDD sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xpb_phase2_n      phase2_n       clock_n        VDD            VDD sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xn_phase2         phase2         phase2_n       VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xp_phase2         phase2         phase2_n       VDD            VDD sky130_fd_pr__pfet_01v8     w=4    l=0.18 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* PH2D rises after the select delay and falls one delay cell after PH2
-Xhold2         phase2         VSS VSS VDD VDD phase2_hold    sky130_fd_sc_hd__dlygate4sd1_1
-Xselect_a      phase2_hold    VSS VSS VDD VDD select_a       sky130_fd_sc_hd__dlygate4sd3_1
-Xselect_b      select_a       VSS VSS VDD VDD select_b       sky130_fd_sc_hd__dlygate4sd3_1
-Xselect_c      select_b       VSS VSS VDD VDD select_c       sky130_fd_sc_hd__dlygate4sd3_1
-Xmerge2        phase2_hold    select_c VSS VSS VDD VDD phase2d sky130_fd_sc_hd__and2_2
+* PH2D follows PH2 by two stages on both edges, because the non-overlap
+* gap already puts PH2D well after the select has settled.
+Xn_phase2d_n      phase2d_n      phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88
+Xp_phase2d_n      phase2d_n      phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=1.3  l=0.18 ad=0.377 as=0.377 pd=3.18  ps=3.18
+Xn_phase2d        phase2d        phase2d_n      VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xp_phase2d        phase2d        phase2d_n      VDD            VDD sky130_fd_pr__pfet_01v8     w=4    l=0.18 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------------------
 * Non-overlap feedback
 * ---------------------------------------------------------------------------
-* Each phase is enabled only after the other delayed phase has been low for
-* the gap delay.
 
-Xgap1_a        phase1d        VSS VSS VDD VDD gap1_a         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap1_b        gap1_a         VSS VSS VDD VDD gap1_b         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap1_c        gap1_b         VSS VSS VDD VDD gap1_c         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap1_d        gap1_c         VSS VSS VDD VDD gap1_d         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap1_end      gap1_d         phase1d VSS VSS VDD VDD enable2 sky130_fd_sc_hd__nor2_1
+* Each phase waits until the complement of the other delayed phase has
+* risen and passed two long lvt inverters. Started from the complement,
+* the delay begins with a sharp nMOS pull-down and spreads about 1.2 times
+* between slow_cold and fast_hot, against 1.5 times from the true phase
+* and 1.4 times with standard devices.
+* 0.42 / 4.8 um lvt, about 3 ns a stage
+Xn_gap1           gap1           PH1DB          VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_gap1           gap1           PH1DB          VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xn_enable2        enable2        gap1           VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_enable2        enable2        gap1           VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-Xgap2_a        phase2d        VSS VSS VDD VDD gap2_a         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap2_b        gap2_a         VSS VSS VDD VDD gap2_b         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap2_c        gap2_b         VSS VSS VDD VDD gap2_c         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap2_d        gap2_c         VSS VSS VDD VDD gap2_d         sky130_fd_sc_hd__dlygate4sd3_1
-Xgap2_end      gap2_d         phase2d VSS VSS VDD VDD enable1 sky130_fd_sc_hd__nor2_1
+Xn_gap2           gap2           PH2DB          VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_gap2           gap2           PH2DB          VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xn_enable1        enable1        gap2           VSS            VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
+Xp_enable1        enable1        gap2           VDD            VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.8  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
 * Strobe
 * ---------------------------------------------------------------------------
 
-* One delay cell after PH1, so the top plates have opened before the kickback
-Xstrobe_wait   phase1         VSS VSS VDD VDD phase1_late    sky130_fd_sc_hd__dlygate4sd3_1
-Xstrobe_gate   clock          phase1_late VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__or2_2
-Xstrobe_drv    strobe_n       VSS VSS VDD VDD STROBE         sky130_fd_sc_hd__inv_4
+* 2 / 2 um NAND, 3 / 7 um driver for seven comparators (about 180 fF)
+Xna_strobe_n      strobe_n       phase1_late_n  strobe_n_stack VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xnb_strobe_n      strobe_n_stack clock_n        VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpa_strobe_n      strobe_n       phase1_late_n  VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpb_strobe_n      strobe_n       clock_n        VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xn_STROBE         STROBE         strobe_n       VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_STROBE         STROBE         strobe_n       VDD            VDD sky130_fd_pr__pfet_01v8     w=7    l=0.18 ad=2.03  as=2.03  pd=14.58 ps=14.58
 
 * ---------------------------------------------------------------------------
 * Output drivers
 * ---------------------------------------------------------------------------
-* The complement is taken one stage earlier than the true phase and leads it
-* by about one inverter delay.
 
-Xph1_pre       phase1         VSS VSS VDD VDD ph1_n          sky130_fd_sc_hd__inv_2
-Xph1_drv       ph1_n          VSS VSS VDD VDD PH1            sky130_fd_sc_hd__inv_8
-Xph1b_drv      phase1         VSS VSS VDD VDD PH1B           sky130_fd_sc_hd__inv_8
+* Each complement is driven one stage earlier than its true phase and
+* leads it. The loads below are gate and wire estimates.
 
-Xph1d_pre      phase1d        VSS VSS VDD VDD ph1d_n         sky130_fd_sc_hd__inv_2
-Xph1d_drv      ph1d_n         VSS VSS VDD VDD PH1D           sky130_fd_sc_hd__inv_8
-Xph1db_drv     phase1d        VSS VSS VDD VDD PH1DB          sky130_fd_sc_hd__inv_8
+* PH1 predriver, 1 / 2 um
+Xn_ph1_n          ph1_n          phase1         VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xp_ph1_n          ph1_n          phase1         VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* PH1, 3 / 6 um for about 130 fF
+Xn_PH1            PH1            ph1_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH1            PH1            ph1_n          VDD            VDD sky130_fd_pr__pfet_01v8     w=6    l=0.18 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* PH1B, 3 / 10 um for about 160 fF
+Xn_PH1B           PH1B           phase1         VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH1B           PH1B           phase1         VDD            VDD sky130_fd_pr__pfet_01v8     w=10   l=0.18 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
-Xph2_pre       phase2         VSS VSS VDD VDD ph2_n          sky130_fd_sc_hd__inv_2
-Xph2_drv       ph2_n          VSS VSS VDD VDD PH2            sky130_fd_sc_hd__inv_8
-Xph2b_drv      phase2         VSS VSS VDD VDD PH2B           sky130_fd_sc_hd__inv_8
+* PH1D predriver, 1 / 2 um
+Xn_ph1d_n         ph1d_n         phase1d        VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xp_ph1d_n         ph1d_n         phase1d        VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* PH1D, 1.5 / 3 um for about 80 fF, kept small so that PH1DB leads it
+Xn_PH1D           PH1D           ph1d_n         VSS            VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+Xp_PH1D           PH1D           ph1d_n         VDD            VDD sky130_fd_pr__pfet_01v8     w=3    l=0.18 ad=0.87  as=0.87  pd=6.58  ps=6.58
+* PH1DB, 3 / 12 um for about 210 fF with the gap chain
+Xn_PH1DB          PH1DB          phase1d        VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH1DB          PH1DB          phase1d        VDD            VDD sky130_fd_pr__pfet_01v8     w=12   l=0.18 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
-Xph2d_pre      phase2d        VSS VSS VDD VDD ph2d_n         sky130_fd_sc_hd__inv_2
-Xph2d_drv      ph2d_n         VSS VSS VDD VDD PH2D           sky130_fd_sc_hd__inv_8
-Xph2db_drv     phase2d        VSS VSS VDD VDD PH2DB          sky130_fd_sc_hd__inv_8
+* PH2 predriver, 1 / 2 um
+Xn_ph2_n          ph2_n          phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xp_ph2_n          ph2_n          phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* PH2, 2 / 5 um for about 115 fF
+Xn_PH2            PH2            ph2_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xp_PH2            PH2            ph2_n          VDD            VDD sky130_fd_pr__pfet_01v8     w=5    l=0.18 ad=1.45  as=1.45  pd=10.58 ps=10.58
+* PH2B, 3 / 9 um for about 160 fF
+Xn_PH2B           PH2B           phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH2B           PH2B           phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=9    l=0.18 ad=2.61  as=2.61  pd=18.58 ps=18.58
+
+* PH2D predriver, 1 / 2 um
+Xn_ph2d_n         ph2d_n         phase2d        VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xp_ph2d_n         ph2d_n         phase2d        VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* PH2D, 3 / 7 um for about 180 fF
+Xn_PH2D           PH2D           ph2d_n         VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH2D           PH2D           ph2d_n         VDD            VDD sky130_fd_pr__pfet_01v8     w=7    l=0.18 ad=2.03  as=2.03  pd=14.58 ps=14.58
+* PH2DB, 3 / 10 um for about 200 fF with the gap chain
+Xn_PH2DB          PH2DB          phase2d        VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xp_PH2DB          PH2DB          phase2d        VDD            VDD sky130_fd_pr__pfet_01v8     w=10   l=0.18 ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* ---------------------------------------------------------------------------
+* Wire load estimate
+* ---------------------------------------------------------------------------
+
+Cw_clock_n          clock_n          VSS 2f
+Cw_phase1_n         phase1_n         VSS 2f
+Cw_phase1           phase1           VSS 2f
+Cw_phase1_late      phase1_late      VSS 2f
+Cw_phase1_late_n    phase1_late_n    VSS 2f
+Cw_phase1_hold      phase1_hold      VSS 2f
+Cw_phase1_hold_n    phase1_hold_n    VSS 2f
+Cw_phase1d          phase1d          VSS 2f
+Cw_phase2_n         phase2_n         VSS 2f
+Cw_phase2           phase2           VSS 2f
+Cw_phase2d_n        phase2d_n        VSS 2f
+Cw_phase2d          phase2d          VSS 2f
+Cw_gap1             gap1             VSS 2f
+Cw_enable2          enable2          VSS 2f
+Cw_gap2             gap2             VSS 2f
+Cw_enable1          enable1          VSS 2f
+Cw_strobe_n         strobe_n         VSS 2f
+Cw_ph1_n            ph1_n            VSS 2f
+Cw_ph1d_n           ph1d_n           VSS 2f
+Cw_ph2_n            ph2_n            VSS 2f
+Cw_ph2d_n           ph2d_n           VSS 2f
+Cw_phase1_n_stack   phase1_n_stack   VSS 2f
+Cw_phase1d_stack    phase1d_stack    VSS 2f
+Cw_phase2_n_stack   phase2_n_stack   VSS 2f
+Cw_strobe_n_stack   strobe_n_stack   VSS 2f
 
 .ends clock_gen
