@@ -372,3 +372,20 @@ The slow-corner setup slack fell from 0.2745 ns to 0.0700 ns (``python3 -m
 agrelta.flow``), still met but close to zero. The flow now maps for area
 (ABC_AREA = 1), as mk/logic.mk does for the transistor netlist, and the same
 run gave 0.5633 ns.
+
+29. Select margin with the new decoder and latch
+------------------------------------------------
+
+The decoder mapped for the fewest MOSFETs settles its selects in 0.526 ns
+at slow_cold in the clock_gen bench, against 0.781 ns before, and in
+0.315 ns at tt and 0.287 ns at fast_hot. The NOR latch cut the comparator
+bench's delay at 1 mV from 2.97 ns to 2.57 ns at slow_cold, and the slowest
+of the 40 samples there from 4.08 ns to 3.52 ns. The bench's select_margin,
+which counts a fixed 2 ns for the comparator, is now 0.59 at slow_cold and
+0.68 at fast_hot, where the strobe-to-PH2D gap is only 3.37 ns. With each
+corner's own comparator delay the margin is 0.72 at slow_cold, 0.21 at tt
+and 0.23 at fast_hot, and 0.94 for the slowest sample at slow_cold. The
+select therefore settles before PH2D in every case run, but the 60 % rule
+is still unmet at slow_cold, because the comparator's decision takes most
+of the gap there. PH2D has not been moved, and the row stays in
+signoff/pending.
