@@ -27,6 +27,9 @@ TRIP = re.compile(r"^trip mode (\d) comparator (\d) (\S+)", re.M)
 # The quantizer deck pauses its transient with stop, which ngspice reports as
 # an interrupted simulation, so only error lines and failed steps count here.
 FAILURE = re.compile(r"(?im)^(\s*error\b.*|.*\berror:.*|.*timestep too small.*|.*could not find.*)$")
+# The model reads the trip points and summer gain at the VDD/2 input common
+# mode alone
+QUANTIZER_SETTINGS = {"common_modes": "( 1 )"}
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$", re.M)
 
 LADDER_NOISE = """\
@@ -61,9 +64,11 @@ def listed_cells(netlist):
     return set(name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text))
 
 
-def prepare(values, bench, name, header=None):
+def prepare(values, bench, name, header=None, settings=None):
     """Copy of a project bench with the corner's header and cells. A listed
-    cell's schematic include is dropped, so that the netlist's copy counts."""
+    cell's schematic include is dropped, so that the netlist's copy counts.
+    settings replaces the value of each named `set` line of the control
+    section, which must be there."""
     text = (BENCHES / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
     listed = listed_cells(values["netlist"])
@@ -73,6 +78,10 @@ def prepare(values, bench, name, header=None):
         return "" if cell.lower() in listed else f".include {deck.ROOT / 'spice' / (cell + '.spice')}"
 
     body = INCLUDE.sub(include, body)
+    for variable, value in (settings or {}).items():
+        body, count = re.subn(rf"(?m)^set {variable} = .*$", f"set {variable} = {value}", body)
+        if count != 1:
+            raise ngspice.SimulationError(f"{bench}: {count} lines set {variable}, one was expected")
     path = values["folder"] / f"{name}.sp"
     path.write_text(f"{title}\n.include {header or values['header']}\n.include {values['netlist']}\n{body}")
     return path
@@ -195,8 +204,8 @@ def characterise(values, samples=SAMPLES, workers=4, noise=True):
     """Block runs of the corner; returns the logs by run and their CPU seconds in all.
     Without noise, only the runs that a DC input reads. Each run's CPU seconds
     go to block_cpu.json in the run folder."""
-    decks = {name: prepare(values, name, name) for name in
-             ("ota1_gain", "ota2_gain", "ota1_settling", "quantizer", "dac_levels")}
+    decks = {name: prepare(values, name, name) for name in ("ota1_gain", "ota2_gain", "ota1_settling", "dac_levels")}
+    decks["quantizer"] = prepare(values, "quantizer", "quantizer", settings=QUANTIZER_SETTINGS)
     if noise:
         for name in ("ota1_noise", "ota2_noise"):
             decks[name] = prepare(values, name, name)

@@ -165,7 +165,10 @@ let tap[5] = tap5 - tap3
 let tap[6] = tap6 - tap2
 let tap[7] = tap7 - tap1
 
-foreach block 1 2 3
+* Input common modes VDD/2, VDD/2 - 0.1 V and VDD/2 + 0.1 V. The model's copy
+* of this deck keeps the first alone.
+set common_modes = ( 1 2 3 )
+foreach block $common_modes
   if $block = 1
     let common = supply / 2
   end
@@ -381,7 +384,7 @@ end
 let worst       = 0
 let worst_scale = 0
 let worst_shift = 0
-foreach block 1 2 3
+foreach block $common_modes
   if $block = 1
     set suffix = "_mv"
   end
@@ -413,12 +416,17 @@ foreach block 1 2 3
 end
 
 let gain_mid   = gain[1]
-let gain_low   = gain[2]
-let gain_high  = gain[3]
 let gain_error = abs(gain_v1 / 0.25 - 1)
-foreach value $&gain_mid $&gain_low $&gain_high
-  if abs($value / 0.25 - 1) > gain_error
-    let gain_error = abs($value / 0.25 - 1)
+foreach block $common_modes
+  let block_gain = gain[$block]
+  if abs(block_gain / 0.25 - 1) > gain_error
+    let gain_error = abs(block_gain / 0.25 - 1)
+  end
+  if $block = 2
+    echo "summer_gain_cm_low = $&block_gain"
+  end
+  if $block = 3
+    echo "summer_gain_cm_high = $&block_gain"
   end
 end
 let gain_error_pct = gain_error * 100
@@ -426,8 +434,6 @@ let offset_mv      = offset * 1000
 let strobe_ns      = strobe_delay * 1e9
 
 echo "summer_gain = $&gain_mid"
-echo "summer_gain_cm_low = $&gain_low"
-echo "summer_gain_cm_high = $&gain_high"
 echo "summer_gain_v1 = $&gain_v1"
 echo "summer_gain_error_max_pct = $&gain_error_pct"
 echo "summer_offset_mv = $&offset_mv"

@@ -179,39 +179,22 @@ end
 
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 
+* The search spans 50 mV of U either side of each nominal threshold, over
+* twice the worst offset at U met in 40 samples (19.6 mV, low-power mode),
+* in ten halvings to 98 uV.
+* A trip point outside the span ends at its edge and fails the deck, so no
+* bracket runs are needed.
+let span = 0.05
 foreach mode 0 1
   let level = $mode * $supply
   alter vlp dc = $&level
-
-* Bracket ends
-  foreach side -1 1
-    foreach j 1 2 3 4 5 6 7
-      let u     = centre[$j] + $side * 0.1
-      let plus  = u / 2
-      let minus = -u / 2
-      alter vup$j dc = $&plus
-      alter vun$j dc = $&minus
-    end
-    tran 0.1n 9n
-    foreach j 1 2 3 4 5 6 7
-      let tval = v(t$j)[length(v(t$j)) - 1]
-      if $side < 0 and tval > half
-        echo "error: comparator $j trips below the bracket in mode $mode"
-        quit 1
-      end
-      if $side > 0 and tval < half
-        echo "error: comparator $j trips above the bracket in mode $mode"
-        quit 1
-      end
-    end
-  end
   foreach j 1 2 3 4 5 6 7
-    let low[$j]  = centre[$j] - 0.1
-    let high[$j] = centre[$j] + 0.1
+    let low[$j]  = centre[$j] - span
+    let high[$j] = centre[$j] + span
   end
 
 * Halvings, T high means U is above the trip point
-  repeat 12
+  repeat 10
     foreach j 1 2 3 4 5 6 7
       let middle[$j] = (low[$j] + high[$j]) / 2
       let plus  = middle[$j] / 2
@@ -229,6 +212,13 @@ foreach mode 0 1
       end
     end
     destroy all
+  end
+
+  foreach j 1 2 3 4 5 6 7
+    if low[$j] le centre[$j] - span or high[$j] ge centre[$j] + span
+      echo "error: comparator $j trips outside the search span in mode $mode"
+      quit 1
+    end
   end
 
   foreach j 1 2 3 4 5 6 7

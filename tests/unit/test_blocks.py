@@ -100,3 +100,32 @@ def test_header_without_switch_fails(tmp_path):
     header.write_text("* tt\n.temp 27\n")
     with pytest.raises(ngspice.SimulationError, match="mismatch switch"):
         blocks.sample_header({"header": header, "folder": tmp_path}, 3)
+
+
+# ---------------------------------------------------------------------------
+# Deck copies
+# ---------------------------------------------------------------------------
+
+def copy_values(tmp_path, monkeypatch, control):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "bench.sp").write_text("* bench: title\n.include ../spice/ladder.spice\n.control\n" + control + ".endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ladder a b\n.ends\n")
+    monkeypatch.setattr(blocks, "BENCHES", benches)
+    return {"netlist": str(netlist), "header": str(tmp_path / "header.spice"), "folder": tmp_path}
+
+
+def test_prepare_sets_a_control_variable(tmp_path, monkeypatch):
+    values = copy_values(tmp_path, monkeypatch, "set common_modes = ( 1 2 3 )\nforeach b $common_modes\nend\n")
+    text = blocks.prepare(values, "bench", "copy", settings={"common_modes": "( 1 )"}).read_text()
+    assert "set common_modes = ( 1 )\n" in text
+    assert "( 1 2 3 )" not in text
+    assert text.startswith("* bench: title\n.include")
+    assert "ladder.spice" not in text
+
+
+def test_prepare_fails_without_the_variable(tmp_path, monkeypatch):
+    values = copy_values(tmp_path, monkeypatch, "echo nothing\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.prepare(values, "bench", "copy", settings={"common_modes": "( 1 )"})
