@@ -154,8 +154,10 @@ save v(xs0.outp) v(xs0.outn) v(xs0.sump) v(xs0.sumn)
 * Walk in each mode
 * ============================================================================
 * Output and OTA input are read 3 ns before PH2 falls in the nine hold
-* clocks, where the output stands at -0.4 V to +0.4 V in 0.1 V steps. The 2 ns
-* step limit avoids a timestep failure at a PH2 edge in low-power mode.
+* clocks, where the output stands at -0.4 V to +0.4 V in 0.1 V steps. A step
+* cap avoids a timestep failure at a PH2 edge in low-power mode. It is 2 ns in
+* fast mode and 4 ns in low-power mode, which at tt moved the lowest reading
+* by 0.04 dB from a 1 ns cap for 0.43 of its CPU time.
 
 foreach mode 0 1
   alterparam lp = $mode
@@ -165,7 +167,8 @@ foreach mode 0 1
   alterparam cmc0 = $&vref_op
   reset
   let tstop = 22 * 312.5e-9 * (1 + 3*$mode)
-  tran 1n $&tstop 0 2n
+  let tmax  = 2e-9 * (1 + $mode)
+  tran 1n $&tstop 0 $&tmax
   let period = 312.5e-9 * (1 + 3*$mode)
 
   set worst = 999
