@@ -389,3 +389,23 @@ select therefore settles before PH2D in every case run, but the 60 % rule
 is still unmet at slow_cold, because the comparator's decision takes most
 of the gap there. PH2D has not been moved, and the row stays in
 signoff/pending.
+
+30. Reset clamps against an unset CMFB
+--------------------------------------
+
+The first deterministic reset tied each OTA's outputs to VCMO and its
+inputs to VCMI, with the shorts between the sides. At the operating point
+of the whole circuit the CMFB sense capacitors are open and the sink gates
+sat near 0.9 V, so the sinks pulled the outputs down through the clamps and
+dragged VCMO to 0.081 V and VCMI to 0.041 V, which refgen's divider cannot
+hold. In ``signoff sim signoff/agrelta.toml full_scale_start --corner tt``
+(commit 3036ecd, extracted first integrator) the loop left reset with both
+output common modes near 0.1 V. Its first decisions were mid-scale, and
+v2 reached 1.67 V at +0.9 V in fast mode, while the same run recovered
+within 0.17 V after the later reset pulse from a running loop. The CMFB
+control of each OTA (CMX of ota1, CMC of ota2) is now also held at its
+balance level in reset (VREF and VBN), where the sense capacitors settle
+with the outputs at VCMO. The operating point then has VCMO at 0.924 V and
+the OTA outputs at 0.925 V, and the same bench on the schematic (commit
+a3198fe) gave peaks of 0.162 V (v1) and 0.151 V (v2) with the first 28
+codes equal after both releases in every run.
