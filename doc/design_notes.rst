@@ -345,3 +345,71 @@ The first modulator bench with the model at tt printed agreement_fast_mv =
 unmeasured because a value that far below a 5 mV limit looked like a
 missing unit prefix. Both figures are in millivolts, so the bench lists them
 in as_printed beside the conversion errors.
+
+27. Clock generator pMOS leakage
+--------------------------------
+
+The first clock generator of the project's own transistors drew every short
+pMOS as pfet_01v8 at 0.15 um. A deck of the cell alone, with CLK held low
+for 300 ns, drew 7.0 uA at fast_hot against 7 nA at tt, all of it leakage
+of those pMOS. The same deck drew 0.18 uA with the short pMOS at 0.18 um
+and 0.04 uA at 0.25 um. The cell now draws them at 0.18 um.
+
+28. Non-overlap gap across corners
+----------------------------------
+
+The first gap delay passed each delayed true phase (PH1D, PH2D) through two
+0.42 / 4 um lvt inverters and a short one. In a deck of the cell with its
+phase loads lumped into capacitors of 90 fF to 200 fF, the gap was 9.7 ns at
+slow_cold and 6.3 ns at fast_hot, so holding 6 ns at fast_hot cost 3.4 ns
+of phase 2 at slow_cold. The same chain started from the complements
+(PH1DB, PH2DB) spreads 1.24 times, because the rising complement meets a
+sharp nMOS pull-down first, while standard devices in place of the lvt ones
+spread 1.43 times. The chains now start from the complements at 4.8 um, and
+the clock_gen bench gives gaps of 6.37 ns (tt), 7.52 ns (slow_cold) and
+6.29 ns (fast_hot).
+
+29. Strobe past the quantizer bench window
+------------------------------------------
+
+A cut that gated both phases through four input inverters put STROBE
+3.2 ns after the start of the falling CLK edge at slow_cold in the lumped
+deck. The quantizer bench stops on a strobe more than 3 ns after the edge,
+to keep the decision inside its time-step breakpoints. Phase 1 is now gated
+by CLK itself and phase 2 and STROBE by one inverter, and the phase 1 gate
+is 2 / 2 um. The clock_gen bench at slow_cold then puts STROBE 2.63 ns
+after the edge start (2.41 ns with the kit-cell generator), still 1.25 ns
+after PH1.
+
+30. Complements behind their phases
+-----------------------------------
+
+With the first driver sizes the clock_gen bench at tt gave a complement_lag
+of -0.012 ns (PH1DB rising 12 ps before PH1D fell), against -0.031 ns for
+the kit-cell generator, and the lumped deck had PH1DB 115 ps behind PH1D at
+slow_cold. PH1DB carries about 2.5 times the load of PH1D, the pMOS gates of
+the bottom-plate switches and the gap chain among it. The complement pMOS
+were widened, the gates that feed the drivers were enlarged and the PH1D
+driver was cut to 1.5 / 3 um. The bench now gives -0.075 ns (tt),
+-0.085 ns (slow_cold) and -0.061 ns (fast_hot).
+
+31. DAC levels and the falling PH2 edge
+---------------------------------------
+
+With the first own-transistor drivers (PH2 at 2 / 5 um) the dac_levels
+bench at tt put codes 0 and 7 about 0.15 mV further from the rails than the
+kit-cell generator did (worst error 558 uV against 416 uV, bend 237 uV
+against 178 uV), with codes 1 to 6 within 30 uV of their old readings. The
+level is read where PH2 crosses mid-supply. There the top-plate switch is
+turning off and DACP - DACN moves by about 1 mV in 50 ps, while the
+bench's time steps through that edge are up to 0.1 ns apart. Copies of the
+deck with time-step breakpoints every 25 ps through the edge gave 381 uV
+for the kit-cell generator and 528 uV for that cut. A 4 / 8 um PH2 driver
+together with a gate that lets PH2 fall 0.1 ns later after STROBE gave
+411 uV in those copies, a PH2B driver that leads PH2 by less gave 368 uV,
+and one that lags PH2 gave 484 uV, so the reading follows the falling PH2
+edge and the lead of PH2B. The cell now has PH2 at 4 / 8 um, PH2B at
+3 / 9 um and a 0.6 um pull-up in the phase 2 gate, and the bench as it
+stands gives 421 uV and a bend of 173 uV. The copies with dense
+breakpoints gave 471 uV and 185 uV for the same cell, so the rail codes of
+this bench carry an uncertainty near 0.1 mV from the read instant alone.

@@ -51,17 +51,19 @@ Xpb_phase1d       phase1d        phase1_hold_n  VDD            VDD sky130_fd_pr_
 * Phase 2
 * ---------------------------------------------------------------------------
 
-* The 1 / 1 um gate lets PH2 fall about 0.2 ns after STROBE at the rising
-* CLK edge, so the comparators precharge while U is still reset.
+* The gate pulls up through 0.6 um pMOS, which lets PH2 fall 0.2 ns to
+* 0.5 ns after STROBE at the rising CLK edge, so the comparators
+* precharge while U is still reset.
 Xna_phase2_n      phase2_n       enable2        phase2_n_stack VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xnb_phase2_n      phase2_n_stack clock_n        VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xpa_phase2_n      phase2_n       enable2        VDD            VDD sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xpb_phase2_n      phase2_n       clock_n        VDD            VDD sky130_fd_pr__pfet_01v8     w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xpa_phase2_n      phase2_n       enable2        VDD            VDD sky130_fd_pr__pfet_01v8     w=0.6  l=0.18 ad=0.174 as=0.174 pd=1.78  ps=1.78
+Xpb_phase2_n      phase2_n       clock_n        VDD            VDD sky130_fd_pr__pfet_01v8     w=0.6  l=0.18 ad=0.174 as=0.174 pd=1.78  ps=1.78
 Xn_phase2         phase2         phase2_n       VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 Xp_phase2         phase2         phase2_n       VDD            VDD sky130_fd_pr__pfet_01v8     w=4    l=0.18 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * PH2D follows PH2 by two stages on both edges, because the non-overlap
-* gap already puts PH2D well after the select has settled.
+* gap already puts PH2D well after the select has settled. 0.65 / 1.3 um
+* and 2 / 4 um inverters
 Xn_phase2d_n      phase2d_n      phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88
 Xp_phase2d_n      phase2d_n      phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=1.3  l=0.18 ad=0.377 as=0.377 pd=3.18  ps=3.18
 Xn_phase2d        phase2d        phase2d_n      VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -104,17 +106,19 @@ Xp_STROBE         STROBE         strobe_n       VDD            VDD sky130_fd_pr_
 * ---------------------------------------------------------------------------
 
 * Each complement is driven one stage earlier than its true phase and
-* leads it. The loads below are gate and wire estimates.
+* leads it. The loads below are gate and wire estimates. PH1 and PH2 fall
+* at least as fast as with kit-cell drivers, because the DAC levels of
+* codes 0 and 7, read at the falling PH2 edge, move with its edge rate.
 
 * PH1 predriver, 1 / 2 um
 Xn_ph1_n          ph1_n          phase1         VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xp_ph1_n          ph1_n          phase1         VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
-* PH1, 3 / 6 um for about 130 fF
-Xn_PH1            PH1            ph1_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+* PH1, 4 / 6 um for about 130 fF
+Xn_PH1            PH1            ph1_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 Xp_PH1            PH1            ph1_n          VDD            VDD sky130_fd_pr__pfet_01v8     w=6    l=0.18 ad=1.74  as=1.74  pd=12.58 ps=12.58
-* PH1B, 3 / 10 um for about 160 fF
+* PH1B, 3 / 12 um for about 160 fF
 Xn_PH1B           PH1B           phase1         VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-Xp_PH1B           PH1B           phase1         VDD            VDD sky130_fd_pr__pfet_01v8     w=10   l=0.18 ad=2.9   as=2.9   pd=20.58 ps=20.58
+Xp_PH1B           PH1B           phase1         VDD            VDD sky130_fd_pr__pfet_01v8     w=12   l=0.18 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * PH1D predriver, 1 / 2 um
 Xn_ph1d_n         ph1d_n         phase1d        VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -129,9 +133,9 @@ Xp_PH1DB          PH1DB          phase1d        VDD            VDD sky130_fd_pr_
 * PH2 predriver, 1 / 2 um
 Xn_ph2_n          ph2_n          phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 Xp_ph2_n          ph2_n          phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
-* PH2, 2 / 5 um for about 115 fF
-Xn_PH2            PH2            ph2_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xp_PH2            PH2            ph2_n          VDD            VDD sky130_fd_pr__pfet_01v8     w=5    l=0.18 ad=1.45  as=1.45  pd=10.58 ps=10.58
+* PH2, 4 / 8 um for about 115 fF
+Xn_PH2            PH2            ph2_n          VSS            VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xp_PH2            PH2            ph2_n          VDD            VDD sky130_fd_pr__pfet_01v8     w=8    l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58
 * PH2B, 3 / 9 um for about 160 fF
 Xn_PH2B           PH2B           phase2         VSS            VSS sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 Xp_PH2B           PH2B           phase2         VDD            VDD sky130_fd_pr__pfet_01v8     w=9    l=0.18 ad=2.61  as=2.61  pd=18.58 ps=18.58
