@@ -31,12 +31,13 @@ typical whole-circuit run.
                        │         └───────────────────────►│        │      └─────┬──────┘
                        │                             (2)  └────────┘            │ T1..T7
                        │ DACP, DACN                                       ┌─────▼───────┐
-                ┌──────┴───────┐  taps 0..28 ┌────────┐                    │ tap_decoder ├──► DOUT[2:0]
-                │ dac_switches │◄────────────┤ ladder │                    └─────┬───────┘
-                └──────▲───────┘             └────────┘                         │
-                       └───────────────────── SEL0..SEL7 ───────────────────────┘
+                ┌──────┴───────┐  taps 0..28 ┌────────┐        CLK, RST_N ►│ tap_decoder ├──► DOUT[2:0]
+                │ dac_switches │◄────────────┤ ladder │                    └──┬──┬───────┘
+                └──────▲───────┘             └────────┘          RST_SYNC_N ◄─┘  │
+                       └───────────────────── SEL0..SEL7 ────────────────────────┘
 
  clock_gen         CLK to PH1, PH1D, PH2, PH2D, their complements and STROBE
+ reset_driver      synchronised reset to the integrator, CMFB and latch reset lines
  bias              IBIAS and LP to the OTA and preamplifier bias lines
  cmfb_reference    sink replica, the first OTA's CMFB refresh reference
  refgen            VCMO = VDD/2 and VCMI = VDD/4
@@ -127,8 +128,8 @@ The top cell `agrelta` (spice/agrelta.spice) has the pins below.
 | IBIAS        | analog in   | 10 uA master bias current into the pin |
 | CLK          | digital in  | 3.2 MHz or 0.8 MHz, 50 % duty, phase 1 while high |
 | LP           | digital in  | static, high selects low-power mode |
-| RST_N        | digital in  | low clears DOUT and shorts each OTA's outputs together and its inputs together |
-| DOUT0..DOUT2 | digital out | binary code k = 0 to 7, updated on each rising CLK edge |
+| RST_N        | digital in  | low resets the loop, asynchronously; its release is synchronised to the rising CLK edge, so it may rise at any time |
+| DOUT0..DOUT2 | digital out | binary code k = 0 to 7 of the level fed back, updated on each rising CLK edge |
 
 Code k stands for the differential input (2k − 7)/7 of the reference span.
 
@@ -155,7 +156,11 @@ redraws doc/integrator1_layout.png, `make crossings` runs the block benches
 at the crossing corners (doc/crossings.rst), `make ladder-mismatch` runs the
 reference strings over 40 mismatch samples (doc/ladder_mismatch.rst), and
 `make startup-stuck` runs the start-up bench on a copy with the integrators
-held in reset. `make flow` takes the tap decoder through the stock OpenROAD
+held in reset. `make full-scale-start` starts the whole circuit at ±0.9 V in
+both modes at slow_cold, from the operating point and after a reset pulse,
+and prints the integrator peaks from each release, and `make solver-compare`
+runs the whole-circuit solver settings against a tight reference at the
+three corners (doc/cpu_time.rst). `make flow` takes the tap decoder through the stock OpenROAD
 flow under build/flow and prints its violations and slacks. `make histograms`
 redraws doc/integrator_histograms.png from the last `make run`, and
 `make model-plots` runs the model bench at tt and redraws the model's
