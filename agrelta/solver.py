@@ -11,7 +11,10 @@ import numpy as np
 from agrelta import deck, levels, modulator, ngspice
 
 CANDIDATES = {"klu": deck.Solver("klu reltol=2e-3 trtol=10", 50),
-              "klu_xmu": deck.Solver("klu reltol=2e-3 trtol=10 xmu=0.4", 50)}
+              "klu_xmu": deck.Solver("klu reltol=2e-3 trtol=10 xmu=0.4", 50),
+              "klu_fine_step": deck.Solver("klu reltol=2e-3 trtol=10", 100),
+              "klu_default_reltol": deck.Solver("klu trtol=10", 50)}
+FIRST_CANDIDATES = "klu,klu_xmu"
 SIGN = "pos"
 
 # What a setting must hold against the reference
@@ -49,9 +52,11 @@ def reading(data, vdd, period, cpu):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="solver settings against a tight reference, 160 clocks")
     parser.add_argument("--modes", default=",".join(deck.MODES))
+    parser.add_argument("--candidates", default=FIRST_CANDIDATES)
     options = parser.parse_args(argv)
     values = deck.corner()
-    settings = {"reference": deck.TIGHT, **CANDIDATES}
+    chosen = options.candidates.split(",")
+    settings = {"reference": deck.TIGHT, **{name: CANDIDATES[name] for name in chosen}}
     runs = [(mode, name) for mode in options.modes.split(",") for name in settings]
 
     processes = {}
@@ -71,7 +76,7 @@ def main(argv=None):
         print(f"{mode}_reference_v1_peak_v = {reference['v1_peak_v']:.4f}")
         print(f"{mode}_reference_v2_peak_v = {reference['v2_peak_v']:.4f}")
         print(f"{mode}_reference_cpu_s = {reference['cpu_s']:.1f}")
-        for name in CANDIDATES:
+        for name in chosen:
             found[name]["against_reference"] = compare(reference, found[name])
             for key, figure in found[name]["against_reference"].items():
                 print(f"{mode}_{name}_{key} = {float(figure):.4g}")
