@@ -33,10 +33,11 @@ SOLVER = Solver("trtol=10", 100)
 # Reference of the solver comparison (doc/cpu_time.rst)
 TIGHT = Solver("reltol=2e-4 trtol=7", 200)
 
-# RST_N passes two flip-flops on the rising CLK edge, so the loop leaves reset
-# at a rising edge whatever the instant at which the pin rises. The decks
-# raise it a quarter period after an edge, clear of both edges.
-SYNC_STAGES = 2
+# RST_N passes flip-flops on the rising CLK edge, so the loop leaves reset at
+# a rising edge whatever the instant at which the pin rises. The common-mode
+# reset is released after two stages and the loop hold after four. The decks
+# raise RST_N a quarter period after an edge, clear of both edges.
+SYNC_STAGES = 4
 RESET_PHASE = 0.25
 
 

@@ -10,9 +10,9 @@ import numpy as np
 from agrelta import deck, levels, modulator, ngspice
 
 INPUTS = {"pos": 0.9, "neg": -0.9}
-FIRST_LOOP_CLOCK = 3
+FIRST_LOOP_CLOCK = 5
 PULSE_CLOCK = 32                     # RST_N falls a quarter period into this clock
-SECOND_LOOP_CLOCK = 35
+SECOND_LOOP_CLOCK = 37
 CLOCKS = 64
 MEAN_CLOCKS = 16
 

@@ -11,7 +11,7 @@ import numpy as np
 from agrelta import deck, levels, model, ngspice
 
 INPUTS = {"pos": 0.5, "neg": -0.5}
-LOOP_CLOCK = 3                       # first clock out of reset
+LOOP_CLOCK = 5                       # first clock out of reset
 CLOCKS = levels.SETTLING_CLOCKS + levels.WINDOW_CLOCKS
 SUPPLY_NODES = ["vdd#branch", "vrp#branch", "vrn#branch", "v(vrefp)", "v(vrefn)", "v(ibias)"]
 OUTPUT_NODES = deck.OUTPUT_NODES

@@ -11,7 +11,7 @@ from agrelta import deck, levels, ngspice
 
 RAMP = 1e-6
 INPUT = 0.25
-LOOP_CLOCK = 3                       # first clock out of reset after the ramp
+LOOP_CLOCK = 5                       # first clock out of reset after the ramp
 LIMIT_CLOCKS = 32
 MEAN_CLOCKS = 16
 ACTIVITY_CLOCKS = 8
@@ -24,7 +24,7 @@ NODES = ["v(dout0)", "v(dout1)", "v(dout2)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xd
 
 def write_deck(values, mode):
     """RST_N is held low through the ramp and rises 1.25 periods after it, so
-    the loop leaves reset at the rising edge of clock 3."""
+    the loop leaves reset at the rising edge of clock 5."""
     period = 1.0 / deck.MODES[mode]
     reset = deck.reset_points(values["vdd"], [deck.reset_rise(period, LOOP_CLOCK, start=RAMP)])
     return deck.write(values, f"startup_{mode}", mode, INPUT, RECORD_CLOCKS, NODES, reset=reset, ramp=RAMP)

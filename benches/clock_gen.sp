@@ -52,7 +52,7 @@ Vbottom         tap0        0   {vdd / 2 - 0.5}
 Xint1  cm cm dacp dacn vcmi vcmo v1p v1n vbp vcp vcn vbn
 +      ph1 ph1b ph1d ph1db ph2 ph2b rst rstb vdd_logic 0 integrator1
 Xint2  v1p v1n vcmi vcmo v2p v2n vbp vcp vcn vbn
-+      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb vdd_logic 0 integrator2
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb rst rstb vdd_logic 0 integrator2
 Xquant cm cm v1p v1n v2p v2n vcmo tap28 tap0 vbn strobe rst
 +      q1 q2 q3 q4 q5 q6 q7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd_logic 0 quantizer
 Xdac   tap0 tap4 tap8 tap12 tap16 tap20 tap24 tap28 sel0 sel1 sel2 sel3 sel4 sel5

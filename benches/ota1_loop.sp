@@ -43,7 +43,7 @@ CUP  UP VSS 80f
 CUN  UN VSS 80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD VSS
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB RST RSTB VDD VSS
 + sc_integrator2
 .ends loop_stage
 

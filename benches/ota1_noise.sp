@@ -43,7 +43,7 @@ CUP  UP 0 80f
 CUN  UN 0 80f
 
 * Cs2 of the second integrator, whose OTA nodes stand at their DC levels
-XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD 0
+XSC2 OUTP OUTN VCMI VCMO VCMI VCMI VCMO VCMO PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB RST RSTB VDD 0
 + sc_integrator2
 
 * ============================================================================

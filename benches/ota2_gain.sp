@@ -21,7 +21,7 @@
 + PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
 
 XOTA SUMP SUMN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B RST RSTB VDD VSS ota2
-XSC  VXP VXN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
+XSC  VXP VXN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB RST RSTB VDD VSS
 + sc_integrator2
 
 * Summer v2 plates, with the seven comparator inputs on U (about 11 fF each)

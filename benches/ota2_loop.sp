@@ -24,7 +24,7 @@
 
 * Second integrator switches and capacitors, fed from the first integrator
 * output at its DC level
-XSC  XV1P XV1N VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD VSS
+XSC  XV1P XV1N VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB RST RSTB VDD VSS
 + sc_integrator2
 RV1P VCMO XV1P 1k
 RV1N VCMO XV1N 1k

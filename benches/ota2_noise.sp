@@ -19,7 +19,7 @@
 
 XOTA AINP SUMN OUTP OUTN VCMO VBP VCP VCN VBN PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota2
 VNIN AINP SUMP dc 0 ac 1
-XSC  VXP VXN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB VDD 0
+XSC  VXP VXN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B RST RSTB RST RSTB VDD 0
 + sc_integrator2
 RXP  VCMO VXP 1k
 RXN  VCMO VXN 1k

@@ -114,7 +114,7 @@ RI2M  cmo_source i2vcmo  1k
 RI2OP cmo_source i2outp  100k
 RI2ON cmo_source i2outn  100k
 XINT2 i2v1p i2v1n i2vcmi i2vcmo i2otan i2otap i2outp i2outn
-+ on off on off on off on off off on vdd 0 sc_integrator2
++ on off on off on off on off off on off on vdd 0 sc_integrator2
 II2V  0 i2v1n  dc 0 ac 1
 II2TP 0 i2otap dc 0 ac 1
 II2TN 0 i2otan dc 0 ac 1

@@ -6,7 +6,7 @@
 * of v1 and the differential charge is Cs2 times v1 with no common-mode step.
 
 .subckt sc_integrator2 V1P V1N VCMI VCMO OTA_INP OTA_INN OTA_OUTP OTA_OUTN
-+ PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
++ PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB HOLD HOLDB VDD VSS
 
 * ---------------------------------------------------------------------------
 * Sampling v1, bottom plates
@@ -47,20 +47,23 @@ XSVNP TOPN PH2B OTA_INP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.
 * ---------------------------------------------------------------------------
 * Reset
 * ---------------------------------------------------------------------------
-XROUN OTA_OUTP RST  OTA_OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XROUP OTA_OUTP RSTB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRINN OTA_INP  RST  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRINP OTA_INP  RSTB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* HOLD keeps the differential state at zero, outputs and inputs shorted P to
+* N and inputs at VCMI. RST clamps the outputs to VCMO and is released two
+* clocks earlier, so the CMFB settles the common mode while the loop is held.
+XROUN OTA_OUTP HOLD  OTA_OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XROUP OTA_OUTP HOLDB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRINN OTA_INP  HOLD  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINP OTA_INP  HOLDB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRIPN OTA_INP  HOLD  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRIPP OTA_INP  HOLDB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINN2 OTA_INN HOLD  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINP2 OTA_INN HOLDB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Common-mode clamps, one a side
-XRCPN OTA_OUTP RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRCPP OTA_OUTP RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRCNN OTA_OUTN RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRCNP OTA_OUTN RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRIPN OTA_INP  RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRIPP OTA_INP  RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRINN2 OTA_INN RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRINP2 OTA_INN RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCPN OTA_OUTP RST   VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCPP OTA_OUTP RSTB  VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRCNN OTA_OUTN RST   VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCNP OTA_OUTN RSTB  VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------------------
 * Wire loads

@@ -18,14 +18,14 @@ def run(codes, value=0.5, v1=0.25, v2=0.2, cpu=100.0):
 # Reset timing
 # ---------------------------------------------------------------------------
 
-def test_reset_rises_a_quarter_period_into_the_clock_two_before_the_loop():
-    assert deck.reset_rise(PERIOD, 3) == pytest.approx(1.25 * PERIOD)
-    assert deck.reset_rise(PERIOD, 3, start=1e-6) == pytest.approx(1e-6 + 1.25 * PERIOD)
+def test_reset_rises_a_quarter_period_into_the_clock_four_before_the_loop():
+    assert deck.reset_rise(PERIOD, 5) == pytest.approx(1.25 * PERIOD)
+    assert deck.reset_rise(PERIOD, 5, start=1e-6) == pytest.approx(1e-6 + 1.25 * PERIOD)
 
 
 def test_loop_cannot_start_before_the_synchroniser():
     with pytest.raises(ValueError):
-        deck.reset_rise(PERIOD, 1)
+        deck.reset_rise(PERIOD, 3)
 
 
 def test_reset_points_hold_low_then_pulse():
