@@ -94,7 +94,7 @@ Xlatch7 latch7 0 0 vdd_logic vdd_logic t7 sky130_fd_sc_hd__inv_1
 Vreset          rst_n       0   PWL(0 0 100n 0 101n {vdd})
 
 Xdecoder t1 t2 t3 t4 t5 t6 t7 clk rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+        dout0 dout1 dout2 rst_sync_n vdd_logic 0 tap_decoder
++        dout0 dout1 dout2 rst_sync_n hold_sync_n vdd_logic 0 tap_decoder
 
 * Select wiring to the DAC, wire load estimate
 Cw_sel0         sel0        0   5f

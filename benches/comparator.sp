@@ -55,7 +55,7 @@ CUN  inn 0 2p
 
 XDUT inp inn r14 r14 vbn strobe 0 t vdd 0 comparator
 XDEC vdd vdd vdd t 0 0 0 0 vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+    dout0 dout1 dout2 rst_sync_n vdd 0 tap_decoder
++    dout0 dout1 dout2 rst_sync_n hold_sync_n vdd 0 tap_decoder
 
 * Polarity check: threshold near +1/7 V from taps 16 and 12
 XPOL inp inn r16 r12 vbn check 0 tcheck vdd 0 comparator

@@ -102,7 +102,7 @@ XQ   xp xn v1p v1n v2p v2n vcmo vrefp vrefn vbn strobe 0
 +    t1 t2 t3 t4 t5 t6 t7 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 quantizer
 
 XDEC t1 t2 t3 t4 t5 t6 t7 clk vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+    dout0 dout1 dout2 rst_sync_n vdd 0 tap_decoder
++    dout0 dout1 dout2 rst_sync_n hold_sync_n vdd 0 tap_decoder
 
 .control
 set num_threads=1

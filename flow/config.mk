@@ -37,7 +37,7 @@ export SETUP_SLACK_MARGIN = 0.4
 # Floorplan
 # ---------------------------------------------------------------------------
 # About thirty cells. The core holds two met4 straps of the stock grid and
-# leaves room on the edges for the twenty-one pins.
+# leaves room on the edges for the twenty-two pins.
 
 export DIE_AREA           = 0 0 60 60
 export CORE_AREA          = 5.52 5.44 54.74 54.4

@@ -28,10 +28,10 @@ set_input_delay -clock CLK -clock_fall -max $decision_delay $thermometer
 set_input_delay -clock CLK -clock_fall -min 0               $thermometer
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [list $thermometer [get_ports RST_N]]
 
-# RST_N is released with no relation to CLK and reaches only the two
-# synchroniser stages, which absorb a release close to an edge, so its
-# recovery and removal paths are not timed. The synchronised reset of the
-# DOUT registers is timed.
+# RST_N is released with no relation to CLK and reaches only the four
+# synchroniser stages, whose first two absorb a release close to an edge, so
+# its recovery and removal paths are not timed. HOLD_SYNC_N, the synchronised
+# reset of the DOUT registers, is timed.
 set_false_path -from [get_ports RST_N]
 
 # ---------------------------------------------------------------------------
@@ -41,10 +41,10 @@ set_false_path -from [get_ports RST_N]
 # decoder gets its own share after the decision. The clock_gen bench times
 # the whole gap on transistors.
 
-# RST_SYNC_N drives the reset lines of the analog blocks and is timed as
-# DOUT is.
+# RST_SYNC_N and HOLD_SYNC_N drive the reset lines of the analog blocks and
+# are timed as DOUT is.
 set select     [get_ports {SEL[*]}]
-set registered [get_ports {DOUT[*] RST_SYNC_N}]
+set registered [get_ports {DOUT[*] RST_SYNC_N HOLD_SYNC_N}]
 set_max_delay [expr $decision_delay + $select_budget] -from $thermometer -to $select
 set_output_delay -clock CLK -max [expr $period * $io_fraction] $registered
 set_output_delay -clock CLK -min 0                             $registered

@@ -14,7 +14,7 @@ LOGIC_BUILD  := build/logic
 MAP_LIBERTY  := $(LOGIC_BUILD)/transistors.lib
 
 DECODER_PORTS := T1 T2 T3 T4 T5 T6 T7 CLK RST_N SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 \
-                 DOUT0 DOUT1 DOUT2 RST_SYNC_N
+                 DOUT0 DOUT1 DOUT2 RST_SYNC_N HOLD_SYNC_N
 
 # Power, isolation, clock-gating and delay cells are kept out of the map,
 # and so are the weak _0 drives.

@@ -9,7 +9,8 @@ module tap_decoder (
     input  logic       RST_N,
     output logic [7:0] SEL,
     output logic [2:0] DOUT,
-    output logic       RST_SYNC_N
+    output logic       RST_SYNC_N,
+    output logic       HOLD_SYNC_N
 );
 
     // -----------------------------------------------------------------------
@@ -44,26 +45,32 @@ module tap_decoder (
     // -----------------------------------------------------------------------
     // Reset synchroniser
     // -----------------------------------------------------------------------
-    // RST_N clears both stages at once. Its release reaches RST_SYNC_N on the
-    // second rising CLK edge, half a clock clear of the strobe on the falling
-    // edge.
+    // RST_N clears every stage, and so both outputs, at once. Its release
+    // reaches RST_SYNC_N on the second rising CLK edge and HOLD_SYNC_N on the
+    // fourth, half a clock clear of the strobe on the falling edge. The OTAs'
+    // common-mode reset is released first so that their CMFB settles for two
+    // clocks while the integrator shorts and comparator latches still hold the
+    // loop.
 
-    logic [1:0] reset_stage;
+    logic [3:0] reset_stage;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
             reset_stage <= '0;
         else
-            reset_stage <= {reset_stage[0], 1'b1};
+            reset_stage <= {reset_stage[2:0], 1'b1};
     end
 
-    assign RST_SYNC_N = reset_stage[1];
+    assign RST_SYNC_N  = reset_stage[1];
+    assign HOLD_SYNC_N = reset_stage[3];
 
     // -----------------------------------------------------------------------
     // Output code
     // -----------------------------------------------------------------------
     // DOUT is the index of the asserted select, registered on the rising CLK
-    // edge, so it always names the level that the DAC fed back.
+    // edge, so it always names the level that the DAC fed back. It is cleared
+    // by HOLD_SYNC_N rather than RST_SYNC_N, so that it stays 0 until the loop
+    // runs.
 
     logic [2:0] code;
 
@@ -74,8 +81,8 @@ module tap_decoder (
                 code |= 3'(k);
     end
 
-    always_ff @(posedge CLK or negedge RST_SYNC_N) begin
-        if (!RST_SYNC_N)
+    always_ff @(posedge CLK or negedge HOLD_SYNC_N) begin
+        if (!HOLD_SYNC_N)
             DOUT <= '0;
         else
             DOUT <= code;

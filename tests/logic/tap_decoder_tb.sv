@@ -16,6 +16,7 @@ module tap_decoder_tb;
     logic [7:0] SEL;
     logic [2:0] DOUT;
     logic       RST_SYNC_N;
+    logic       HOLD_SYNC_N;
 
     logic [2:0] previous = '0;
 
@@ -24,7 +25,7 @@ module tap_decoder_tb;
     int unknown_after_reset = 0;
 
     tap_decoder dut (.T(T), .CLK(CLK), .RST_N(RST_N), .SEL(SEL), .DOUT(DOUT),
-                     .RST_SYNC_N(RST_SYNC_N));
+                     .RST_SYNC_N(RST_SYNC_N), .HOLD_SYNC_N(HOLD_SYNC_N));
 
     // -----------------------------------------------------------------------
     // Quantizer model
@@ -82,8 +83,8 @@ module tap_decoder_tb;
         checks++;
         if (!pass) begin
             failures++;
-            $display("FAIL %s: T=%b SEL=%b DOUT=%0d RST_SYNC_N=%b", what, T, SEL, DOUT,
-                     RST_SYNC_N);
+            $display("FAIL %s: T=%b SEL=%b DOUT=%0d RST_SYNC_N=%b HOLD_SYNC_N=%b", what, T,
+                     SEL, DOUT, RST_SYNC_N, HOLD_SYNC_N);
         end
     endtask
 
@@ -94,15 +95,55 @@ module tap_decoder_tb;
         for (int j = 0; j < 3; j++)
             unknown_after_reset += $isunknown(DOUT[j]);
         unknown_after_reset += $isunknown(RST_SYNC_N);
+        unknown_after_reset += $isunknown(HOLD_SYNC_N);
     endtask
 
-    // Rising edge with the reset synchroniser and DOUT checked after it
-    task automatic rise(string what, logic synchronised, logic [2:0] code);
+    // Both reset outputs asserted and DOUT cleared
+    task automatic check_reset(string what);
+        count_unknown_outputs();
+        check({what, ": RST_SYNC_N"}, RST_SYNC_N === 1'b0);
+        check({what, ": HOLD_SYNC_N"}, HOLD_SYNC_N === 1'b0);
+        check({what, ": DOUT"}, DOUT === 3'd0);
+    endtask
+
+    // Rising edge with both reset outputs and DOUT checked after it
+    task automatic rise(string what, logic synchronised, logic held, logic [2:0] code);
         CLK = 1'b1;
         #SETTLE;
         count_unknown_outputs();
         check({what, ": RST_SYNC_N"}, RST_SYNC_N === synchronised);
+        check({what, ": HOLD_SYNC_N"}, HOLD_SYNC_N === held);
         check({what, ": DOUT"}, DOUT === code);
+    endtask
+
+    // Release of RST_N, then four rising edges that release RST_SYNC_N on the
+    // second and HOLD_SYNC_N on the fourth, and a fifth that loads the code.
+    // T holds a non-zero code throughout, so a DOUT register that runs before
+    // HOLD_SYNC_N shows it.
+    task automatic release_sequence(string what, logic [2:0] code);
+        RST_N = 1'b1;
+        #SETTLE;
+        check_reset({what, ": release waits for a rising edge"});
+        CLK = 1'b0;
+        #SETTLE;
+        check_reset({what, ": release waits over the falling edge"});
+
+        rise({what, ": first rising edge"}, 1'b0, 1'b0, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise({what, ": second rising edge"}, 1'b1, 1'b0, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise({what, ": third rising edge"}, 1'b1, 1'b0, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        check({what, ": DOUT held over the falling edge"}, DOUT === 3'd0);
+        rise({what, ": fourth rising edge"}, 1'b1, 1'b1, 3'd0);
+        CLK = 1'b0;
+        #SETTLE;
+        rise({what, ": first code"}, 1'b1, 1'b1, code);
+        CLK = 1'b0;
+        #SETTLE;
     endtask
 
     // T changes after the falling CLK edge, as the strobed comparators drive it
@@ -139,29 +180,14 @@ module tap_decoder_tb;
         RST_N = 1'b0;
         T     = '0;
         #SETTLE;
-        count_unknown_outputs();
-        check("reset asserts RST_SYNC_N at once", RST_SYNC_N === 1'b0);
-        check("reset clears DOUT at once", DOUT === 3'd0);
-        rise("held in reset over a rising edge", 1'b0, 3'd0);
+        check_reset("reset asserts both outputs at once");
+        rise("held in reset over a rising edge", 1'b0, 1'b0, 3'd0);
         CLK = 1'b0;
         #SETTLE;
 
-        // Release between edges with a non-zero code on T, so that a DOUT
-        // register loaded before the synchronised release shows it
-        T     = 7'b0011111;
-        RST_N = 1'b1;
-        #SETTLE;
-        count_unknown_outputs();
-        check("release waits for a rising edge", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
-        rise("first rising edge after release", 1'b0, 3'd0);
-        CLK = 1'b0;
-        #SETTLE;
-        rise("second rising edge after release", 1'b1, 3'd0);
-        CLK = 1'b0;
-        #SETTLE;
-        rise("first code after release", 1'b1, 3'd5);
-        CLK = 1'b0;
-        #SETTLE;
+        // Release with the clock low
+        T = 7'b0011111;
+        release_sequence("release with CLK low", 3'd5);
         previous = 3'd5;
 
         // Every input pattern
@@ -182,6 +208,7 @@ module tap_decoder_tb;
             check("DOUT known", !$isunknown(DOUT));
             check("DOUT is the selected index", DOUT === expected_code(T));
             check("RST_SYNC_N stays released", RST_SYNC_N === 1'b1);
+            check("HOLD_SYNC_N stays released", HOLD_SYNC_N === 1'b1);
             $display("vector %b %b %0d", T, SEL, DOUT);
 
             CLK = 1'b0;
@@ -230,34 +257,22 @@ module tap_decoder_tb;
         #SETTLE;
         CLK = 1'b0;
         #SETTLE;
-        check("DOUT before clear", DOUT === 3'd7 && RST_SYNC_N === 1'b1);
+        check("DOUT before clear",
+              DOUT === 3'd7 && RST_SYNC_N === 1'b1 && HOLD_SYNC_N === 1'b1);
         RST_N = 1'b0;
         #SETTLE;
-        count_unknown_outputs();
-        check("asynchronous clear of RST_SYNC_N", RST_SYNC_N === 1'b0);
-        check("asynchronous clear of DOUT", DOUT === 3'd0);
-        rise("held in reset", 1'b0, 3'd0);
+        check_reset("asynchronous clear with CLK low");
+        rise("held in reset", 1'b0, 1'b0, 3'd0);
 
-        // Release while the clock is high, then the same two-edge count
-        RST_N = 1'b1;
-        #SETTLE;
-        count_unknown_outputs();
-        check("release while CLK is high", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
-        CLK = 1'b0;
-        #SETTLE;
-        rise("first rising edge after a release while high", 1'b0, 3'd0);
-        CLK = 1'b0;
-        #SETTLE;
-        rise("second rising edge after a release while high", 1'b1, 3'd0);
-        CLK = 1'b0;
-        #SETTLE;
-        rise("first code after a release while high", 1'b1, 3'd7);
+        // Release while the clock is high
+        release_sequence("release with CLK high", 3'd7);
 
         // Reset asserted with the clock high
+        CLK = 1'b1;
+        #SETTLE;
         RST_N = 1'b0;
         #SETTLE;
-        count_unknown_outputs();
-        check("asynchronous clear with CLK high", RST_SYNC_N === 1'b0 && DOUT === 3'd0);
+        check_reset("asynchronous clear with CLK high");
         CLK = 1'b0;
         #SETTLE;
         RST_N = 1'b1;

@@ -22,16 +22,20 @@ FIGURES = ("checks", "failures", "unknown_after_reset")
 
 # Each entry plants one slip in a copy of the RTL
 FAULTS = {
-    "register on the falling edge": ("posedge CLK", "negedge CLK"),
-    "reset does not clear":         ("DOUT <= '0;", "DOUT <= DOUT;"),
-    "bubble gives a second select": ("& ~level[k + 1] & upper_clear", "& upper_clear"),
-    "select one tap low":           ("level[k - 1] & level[k] & ~level[k + 1]",
-                                     "level[k] & level[k + 1] & ~level[k + 2]"),
-    "code one level low":           ("code |= 3'(k);", "code |= 3'(k - 1);"),
-    "synchroniser of one stage":    ("RST_SYNC_N = reset_stage[1];", "RST_SYNC_N = reset_stage[0];"),
-    "reset leaves RST_SYNC_N high": ("reset_stage <= '0;", "reset_stage <= '1;"),
-    "DOUT cleared by RST_N":        ("negedge RST_SYNC_N) begin\n        if (!RST_SYNC_N)",
-                                     "negedge RST_N) begin\n        if (!RST_N)"),
+    "register on the falling edge":  ("posedge CLK", "negedge CLK"),
+    "reset does not clear":          ("DOUT <= '0;", "DOUT <= DOUT;"),
+    "bubble gives a second select":  ("& ~level[k + 1] & upper_clear", "& upper_clear"),
+    "select one tap low":            ("level[k - 1] & level[k] & ~level[k + 1]",
+                                      "level[k] & level[k + 1] & ~level[k + 2]"),
+    "code one level low":            ("code |= 3'(k);", "code |= 3'(k - 1);"),
+    "synchroniser of one stage":     ("RST_SYNC_N  = reset_stage[1];", "RST_SYNC_N  = reset_stage[0];"),
+    "reset leaves RST_SYNC_N high":  ("reset_stage <= '0;", "reset_stage <= '1;"),
+    "HOLD released with RST_SYNC_N": ("HOLD_SYNC_N = reset_stage[3];", "HOLD_SYNC_N = reset_stage[1];"),
+    "HOLD released one edge early":  ("HOLD_SYNC_N = reset_stage[3];", "HOLD_SYNC_N = reset_stage[2];"),
+    "DOUT cleared by RST_N":         ("negedge HOLD_SYNC_N) begin\n        if (!HOLD_SYNC_N)",
+                                      "negedge RST_N) begin\n        if (!RST_N)"),
+    "DOUT cleared by RST_SYNC_N":    ("negedge HOLD_SYNC_N) begin\n        if (!HOLD_SYNC_N)",
+                                      "negedge RST_SYNC_N) begin\n        if (!RST_SYNC_N)"),
 }
 
 
