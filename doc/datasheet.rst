@@ -69,12 +69,12 @@ The top cell ``agrelta`` has the pins in the table below.
      - static, high selects low-power mode
    * - RST_N
      - digital in
-     - low clears DOUT and shorts each OTA's outputs together and its inputs
-       together
+     - low resets the loop at once; its release is synchronised to the
+       rising CLK edge, so it may rise at any time (section 2.1)
    * - DOUT0 to DOUT2
      - digital out
-     - binary code k = 0 to 7 for the level (2k - 7)/7 of the reference
-       span, updated on each rising CLK edge
+     - binary code k = 0 to 7 of the level (2k - 7)/7 of the reference span
+       that was fed back, updated on each rising CLK edge
 
 3. Operating conditions
 -----------------------
