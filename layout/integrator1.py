@@ -287,7 +287,7 @@ def draw_sc_integrator1(layout):
     array_right = array_x + columns * pitch - MIM_SPACE
     bus_right = {net: array_right + 1.8 + 1.2 * k for k, net in enumerate(bottom_nets)}
 
-    vdd_rail = 14.4
+    vdd_rail = 15.6
     channel_y = vdd_rail + 1.4
     track = {"VCMI": channel_y, "VCMO": channel_y}
     for k in range(4):
@@ -371,22 +371,22 @@ def draw_sc_integrator1(layout):
     # -----------------------------------------------------------------------
     # Gate lines below the nfets and above the pfets, so that no phase line
     # runs between the switches and the array.
-    n_lines = {"PH1D": 1.0, "PH1": 1.6, "PH2": 2.2, "RST": 2.8}
-    p_lines = {"RSTB": 11.2, "PH2B": 11.8, "PH1B": 12.4, "PH1DB": 13.0}
+    n_lines = {"PH1D": 1.0, "PH1": 1.6, "PH2": 2.2, "RST": 2.8, "HOLD": 3.4}
+    p_lines = {"HOLDB": 11.8, "RSTB": 12.4, "PH2B": 13.0, "PH1B": 13.6, "PH1DB": 14.2}
     # The clamps flank the shorts with their OTA terminal on the side next
     # to the short, and STN is turned round, so that each summing node and
     # each output sees the same nets beside its columns as its partner.
-    row_y = 3.9
+    row_y = 4.5
     gates = [  # name, A, B, n gate, p gate, n fingers, p fingers, n width, p width
         ("STP",  "TOPP",     "VCMI",     "PH1",  "PH1B",  1, 1, 2, 2),
         ("SVP",  "TOPP",     "OTA_INN",  "PH2",  "PH2B",  1, 1, 2, 2),
-        ("RIP",  "VCMI",     "OTA_INP",  "RST",  "RSTB",  1, 1, 1, 1),
-        ("RIN",  "OTA_INP",  "OTA_INN",  "RST",  "RSTB",  1, 1, 2, 2),
-        ("RIN2", "OTA_INN",  "VCMI",     "RST",  "RSTB",  1, 1, 1, 1),
+        ("RIP",  "VCMI",     "OTA_INP",  "HOLD", "HOLDB", 1, 1, 1, 1),
+        ("RIN",  "OTA_INP",  "OTA_INN",  "HOLD", "HOLDB", 1, 1, 2, 2),
+        ("RIN2", "OTA_INN",  "VCMI",     "HOLD", "HOLDB", 1, 1, 1, 1),
         ("SVN",  "TOPN",     "OTA_INP",  "PH2",  "PH2B",  1, 1, 2, 2),
         ("STN",  "VCMI",     "TOPN",     "PH1",  "PH1B",  1, 1, 2, 2),
         ("RCP",  "VCMO",     "OTA_OUTP", "RST",  "RSTB",  1, 1, 1, 2),
-        ("ROU",  "OTA_OUTP", "OTA_OUTN", "RST",  "RSTB",  1, 3, 2, 2),
+        ("ROU",  "OTA_OUTP", "OTA_OUTN", "HOLD", "HOLDB", 1, 3, 2, 2),
         ("RCN",  "OTA_OUTN", "VCMO",     "RST",  "RSTB",  1, 1, 1, 2),
         ("SIP",  "INP",      "DACP",     "PH1D", "PH1DB", 2, 6, 2, 2),
         ("SIN",  "INN",      "DACN",     "PH1D", "PH1DB", 2, 6, 2, 2),
@@ -748,7 +748,7 @@ def draw_integrator1(layout, sc, ota):
         top.label("met3", net, bus[net], sum(extent[net]) / 2)
     for net in ("DACP", "DACN"):
         top.label("met4", net, sc.pins["right"][net], sc.pins["right_top"] - 3.0)
-    for net in ("PH1D", "PH1DB"):
+    for net in ("PH1D", "PH1DB", "HOLD", "HOLDB"):
         top.label("met2", net, sc.pins["block"] + 0.2, sc.pins["lines"][net])
     for net, (x, y) in sc.pins["inputs"].items():
         top.label("met2", net, x, y)

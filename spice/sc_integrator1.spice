@@ -8,7 +8,7 @@
 * The phase-2 bottom-plate switches are the DAC switches, outside this cell.
 
 .subckt sc_integrator1 INP INN DACP DACN VCMI VCMO OTA_INP OTA_INN OTA_OUTP OTA_OUTN
-+ PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS
++ PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB HOLD HOLDB VDD VSS
 
 * ---------------------------------------------------------------------------
 * Input sampling, bottom plates
@@ -65,26 +65,33 @@ XCIN3 OTA_INP OTA_OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIN4 OTA_INP OTA_OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * ---------------------------------------------------------------------------
-* Reset
+* Reset and hold
 * ---------------------------------------------------------------------------
-* Outputs to VCMO and inputs to VCMI, with the shorts between the sides, so
-* that the loop leaves reset from the same state whatever the operating
-* point. The OTA drives against none of them: its differential input is
-* shorted and its CMFB aims at VCMO.
-XROUN OTA_OUTP RST  OTA_OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XROUP OTA_OUTP RSTB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRINN OTA_INP  RST  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRINP OTA_INP  RSTB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* RST clamps each output to VCMO. HOLD shorts the outputs and the inputs
+* between the sides and clamps the inputs to VCMI. HOLD is released two
+* clocks after RST, so that the CMFB settles the output common mode while
+* the differential state is still held. The OTA drives against none of
+* these switches, because its differential input is shorted and its CMFB
+* aims at VCMO.
 
-* Common-mode clamps, one a side so that both sides carry the same junctions
-XRCPN OTA_OUTP RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRCPP OTA_OUTP RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRCNN OTA_OUTN RST  VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRCNP OTA_OUTN RSTB VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Loop hold, shorts between the sides
+XROUN OTA_OUTP HOLD  OTA_OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XROUP OTA_OUTP HOLDB OTA_OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRINN OTA_INP  HOLD  OTA_INN  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRINP OTA_INP  HOLDB OTA_INN  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* Loop hold, input clamps
 * Inputs near 0.45 V, where the n device carries the gate
-XRIPN OTA_INP  RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRIPP OTA_INP  RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRINN2 OTA_INN RST  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRINP2 OTA_INN RSTB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRIPN OTA_INP  HOLD  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRIPP OTA_INP  HOLDB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINN2 OTA_INN HOLD  VCMI     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRINP2 OTA_INN HOLDB VCMI     VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Common-mode reset, one clamp a side so that both sides carry the same
+* junctions
+XRCPN OTA_OUTP RST   VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCPP OTA_OUTP RSTB  VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRCNN OTA_OUTN RST   VCMO     VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRCNP OTA_OUTN RSTB  VCMO     VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends sc_integrator1
