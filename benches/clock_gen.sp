@@ -40,6 +40,8 @@ Xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe vdd_clock 0 clock_gen
 Vcm_source      cm          0   {vdd / 2}
 Vhold_reset     rst         0   0
 Vhold_reset_b   rstb        0   {vdd}
+Vhold_loop      hold        0   0
+Vhold_loop_b    holdb       0   {vdd}
 Vbias_supply    bias_source 0   {vdd}
 Ibias           bias_source ibias 10u
 
@@ -50,7 +52,7 @@ Vtop            tap28       0   {vdd / 2 + 0.5}
 Vbottom         tap0        0   {vdd / 2 - 0.5}
 
 Xint1  cm cm dacp dacn vcmi vcmo v1p v1n vbp vcp vcn vbn
-+      ph1 ph1b ph1d ph1db ph2 ph2b rst rstb vdd_logic 0 integrator1
++      ph1 ph1b ph1d ph1db ph2 ph2b rst rstb hold holdb vdd_logic 0 integrator1
 Xint2  v1p v1n vcmi vcmo v2p v2n vbp vcp vcn vbn
 +      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb vdd_logic 0 integrator2
 Xquant cm cm v1p v1n v2p v2n vcmo tap28 tap0 vbn strobe rst

@@ -56,6 +56,8 @@ XCLK clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe vdd 0 clock_gen
 
 VRST rst  0 0
 VRSB rstb 0 {vdd}
+VHLD hold 0 0
+VHLB holdb 0 {vdd}
 
 * Time-step breakpoints through the decision after the falling CLK edge and
 * through the precharge and the phase 2 release after the rising edge, tied
@@ -141,7 +143,7 @@ XDAC vrefn n4 n8 n12 n16 n20 n24 vrefp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +    ph2d dacp dacn vdd 0 dac_switches
 
 XINT1 xp xn dacp dacn vcmi vcmo v1p_out v1n_out vbp vcp vcn vbn
-+     ph1 ph1b ph1d ph1db ph2 ph2b rst rstb vdd 0 integrator1
++     ph1 ph1b ph1d ph1db ph2 ph2b rst rstb hold holdb vdd 0 integrator1
 
 * Summer and second integrator load on the first integrator's outputs
 CLP  v1p_out 0 1.25p

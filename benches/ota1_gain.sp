@@ -18,12 +18,12 @@
 * ============================================================================
 
 .subckt gain_stage VXP VXN VRP VRN VCMO VCMI VBP VCP VCN VREF
-+ PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB VDD VSS
++ PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RST RSTB HOLD HOLDB VDD VSS
 
 * CMFB output strapped to the sink gates, as in integrator1
 XOTA SUMP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD VSS ota1
-XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB VDD VSS
-+ sc_integrator1
+XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB
++ HOLD HOLDB VDD VSS sc_integrator1
 
 * DAC stand-in, a gate like the DAC switches on a fixed level
 XDNP VRP PH2D DACP VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -80,6 +80,8 @@ VP2D  P2DS  0 pulse(0 {vdd} {tclk/2 + gap + 2n} 1n 1n {pw} {tclk})
 VP2DB P2DBS 0 pulse({vdd} 0 {tclk/2 + gap + 2n} 1n 1n {pw} {tclk})
 VRST  RSTS  0 0
 VRSTB RSTBS 0 {vdd}
+VHLD  HLDS  0 0
+VHLDB HLDBS 0 {vdd}
 RP1   P1S   PH1   100
 RP1B  P1BS  PH1B  100
 RP1D  P1DS  PH1D  100
@@ -90,6 +92,8 @@ RP2D  P2DS  PH2D  100
 RP2DB P2DBS PH2DB 100
 RRST  RSTS  RST   100
 RRSTB RSTBS RSTB  100
+RHLD  HLDS  HOLD  100
+RHLDB HLDBS HOLDB 100
 
 * ============================================================================
 * Input walk
@@ -133,9 +137,9 @@ RR1N  VRH_S  VR1N 7k
 * ============================================================================
 
 XS0 VXP VXN VR0P VR0N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
-+ RST RSTB VDD 0 gain_stage
++ RST RSTB HOLD HOLDB VDD 0 gain_stage
 XS1 VXP VXN VR1P VR1N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
-+ RST RSTB VDD 0 gain_stage
++ RST RSTB HOLD HOLDB VDD 0 gain_stage
 
 * Start values for the floating nodes. CM starts at VREF, where the refresh
 * capacitors put it, because a start far from its level saturates the

@@ -20,11 +20,11 @@
 * phase-2 Cs path load INN and INP, and the next stages load OUTP and OUTN.
 
 .subckt loop_stage SUMP SUMN OUTP OUTN VCMO VCMI VREFP VREFN
-+ PH1 PH1B PH2 PH2B RST RSTB VDD VSS
++ PH1 PH1B PH2 PH2B RST RSTB HOLD HOLDB VDD VSS
 
 * First integrator switches and capacitors
-XSC  XINP XINN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD VSS
-+ sc_integrator1
+XSC  XINP XINN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB
++ HOLD HOLDB VDD VSS sc_integrator1
 RXP  VCMO XINP 1k
 RXN  VCMO XINN 1k
 
@@ -79,12 +79,16 @@ VP2S  P2S  0 {(ph-1)*vdd}
 VP2BS P2BS 0 {(2-ph)*vdd}
 VRSTS RSTS 0 0
 VRSBS RSBS 0 {vdd}
+VHLDS HLDS 0 0
+VHLBS HLBS 0 {vdd}
 RP1   P1S  PH1  100
 RP1B  P1BS PH1B 100
 RP2   P2S  PH2  100
 RP2B  P2BS PH2B 100
 RRST  RSTS RST  100
 RRSB  RSBS RSTB 100
+RHLD  HLDS HOLD  100
+RHLB  HLBS HOLDB 100
 
 * ============================================================================
 * Differential loop, broken at the OTA outputs
@@ -97,7 +101,7 @@ VDIP  DOUTP DYP dc 0 ac {vac}
 VDIN  DOUTN DYN dc 0 ac {-vac}
 IDIP  0 DOUTP dc 0 ac {iac}
 IDIN  0 DOUTN dc 0 ac {-iac}
-XDS   DSUMP DSUMN DOUTP DOUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB VDD 0
+XDS   DSUMP DSUMN DOUTP DOUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB HOLD HOLDB VDD 0
 + loop_stage
 
 * DC paths through 1 MH set the output bias and leave the loop open in band
@@ -125,7 +129,7 @@ RDH   DHOLD DCM 1G
 XCM   CSUMP CSUMN COUTP COUTN CCY CCX VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota1
 VCI   CCX  CCY dc 0 ac {vac}
 ICI   0    CCX dc 0 ac {iac}
-XCS   CSUMP CSUMN COUTP COUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB VDD 0
+XCS   CSUMP CSUMN COUTP COUTN VCMO VCMI VREFP VREFN PH1 PH1B PH2 PH2B RST RSTB HOLD HOLDB VDD 0
 + loop_stage
 
 * DC paths and CM hold as above

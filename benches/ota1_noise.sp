@@ -19,8 +19,8 @@
 
 XOTA AINP SUMN OUTP OUTN CM CM VCMO VBP VCP VCN VREF PH1 PH1B PH2 PH2B RST RSTB VDD 0 ota1
 VNIN AINP SUMP dc 0 ac 1
-XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB VDD 0
-+ sc_integrator1
+XSC  VXP VXN DACP DACN VCMI VCMO SUMP SUMN OUTP OUTN PH1 PH1B PH1 PH1B PH2 PH2B RST RSTB
++ HOLD HOLDB VDD 0 sc_integrator1
 RXP  VCMO VXP 1k
 RXN  VCMO VXN 1k
 
@@ -73,12 +73,16 @@ VP2S  P2S  0 {vdd}
 VP2BS P2BS 0 0
 VRSTS RSTS 0 0
 VRSBS RSBS 0 {vdd}
+VHLDS HLDS 0 0
+VHLBS HLBS 0 {vdd}
 RP1   P1S  PH1  100
 RP1B  P1BS PH1B 100
 RP2   P2S  PH2  100
 RP2B  P2BS PH2B 100
 RRST  RSTS RST  100
 RRSB  RSBS RSTB 100
+RHLD  HLDS HOLD  100
+RHLB  HLBS HOLDB 100
 
 * ============================================================================
 * DC feedback and common-mode hold

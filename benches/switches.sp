@@ -96,7 +96,7 @@ RI1M  cmo_source i1vcmo  1k
 RI1OP cmo_source i1outp  100k
 RI1ON cmo_source i1outn  100k
 XINT1 i1inp i1inn i1botp i1botn i1vcmi i1vcmo i1otan i1otap i1outp i1outn
-+ on off on off on off off on vdd 0 sc_integrator1
++ on off on off on off off on off on vdd 0 sc_integrator1
 II1BP 0 i1botp dc 0 ac 1
 II1BN 0 i1botn dc 0 ac 1
 II1TP 0 i1otap dc 0 ac 1
