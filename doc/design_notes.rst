@@ -477,3 +477,29 @@ edge and the lead of PH2B. The cell now has PH2 at 4 / 8 um, PH2B at
 stands gives 421 uV and a bend of 173 uV. The copies with dense
 breakpoints gave 471 uV and 185 uV for the same cell, so the rail codes of
 this bench carry an uncertainty near 0.1 mV from the read instant alone.
+
+36. First decision after a one-step release
+-------------------------------------------
+
+With every reset line released on the same edge, the common-mode reset of
+note 30 still left each CMFB preset at VREF or VBN, the level that balances
+only a nominal OTA. The refgen divider cannot absorb the imbalance current,
+so during reset the OTA outputs held VCMO 25 mV to 100 mV off VDD/2 over
+the corners (1.092 V against 0.99 V at fast_hot), and after the release the
+output common mode rose to 1.12 V before the CMFB brought it back over three
+clocks. The summer carried it to U, whose common mode then stood 0.1 V
+above that of the threshold taps. The preamplifier pairs were switched
+towards U, and at the first strobe at fast_hot in low-power mode comparator
+6 saw 6.7 mV at its preamplifier output for U 10 mV below its threshold.
+That decision was marginal, so it followed the solver. In the first solver
+comparison (commit 65d1f44, ``make solver-compare``) the tight reference
+decided code 5, and every cheaper setting decided code 6, so the codes split
+at the first clock and the v1 peak reached 0.43 V. A 7-clock copy of the
+deck gave code 6 with the present setting as well. The reset is now
+released in two steps. The tap decoder releases the common-mode reset
+(RST) two rising edges after RST_N and the loop hold (HOLD) two edges
+later, so the CMFB settles the output common mode while the integrators
+are still shorted and the latches held. ``make full-scale-start`` at
+fast_hot (commit cb0147d, extracted first integrator) then gave the same 26
+codes after the start from the operating point and after the reset pulse in
+all four runs, with peaks of 0.165 V (v1) and 0.184 V (v2).
