@@ -76,6 +76,39 @@ The top cell ``agrelta`` has the pins in the table below.
      - binary code k = 0 to 7 of the level (2k - 7)/7 of the reference span
        that was fed back, updated on each rising CLK edge
 
+2.1 Reset
+~~~~~~~~~
+
+RST_N low resets the loop at once, and its release is passed through four
+flip-flops of the tap decoder on the rising CLK edge, so RST_N may rise at
+any instant and the loop always leaves reset at a rising edge, clear of the
+strobe on the falling edge. The release comes in two steps, given in the
+table below. Between them the CMFB of each OTA settles the output common
+mode while the differential state is still held, because the clamps and
+the CMFB presets of the common-mode reset leave VCMO up to 0.1 V off VDD/2
+while they are on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - While asserted
+     - Released at
+   * - RST (common-mode reset)
+     - each OTA's outputs clamped to VCMO, each CMFB control at its
+       balance level (VREF, VBN)
+     - the second rising CLK edge after RST_N rises
+   * - HOLD (loop hold)
+     - each OTA's outputs shorted P to N, its inputs shorted and clamped to
+       VCMI, the comparator latches at 0, DOUT at 0
+     - the fourth rising CLK edge after RST_N rises
+
+DOUT shows the first decision at the fifth rising edge after RST_N rises.
+RST_N must be held low while VDD ramps up. The startup bench ramps VDD in
+1 us with RST_N low and raises RST_N 1.25 clocks after the ramp ends, so
+the minimum reset time after the supply is up is 1.25 clocks plus the four
+synchroniser edges.
+
 3. Operating conditions
 -----------------------
 
