@@ -27,7 +27,9 @@ class Solver:
     steps_per_clock: int             # print step and step cap, a fraction of the period
 
 
-# Truncation-error factor 10 against ngspice's default of 7
+# Truncation-error factor 10 against ngspice's default of 7. KLU with reltol
+# 2e-3 and a step cap of period/50 took a quarter of the reference's CPU but
+# split from its codes within 16 clocks at fast_hot, so it is not used.
 SOLVER = Solver("trtol=10", 100)
 
 # Reference of the solver comparison (doc/cpu_time.rst)

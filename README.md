@@ -37,7 +37,7 @@ typical whole-circuit run.
                        └───────────────────── SEL0..SEL7 ────────────────────────┘
 
  clock_gen         CLK to PH1, PH1D, PH2, PH2D, their complements and STROBE
- reset_driver      synchronised reset to the integrator, CMFB and latch reset lines
+ reset_driver      common-mode reset (RST) and loop hold (HOLD) lines from the synchroniser
  bias              IBIAS and LP to the OTA and preamplifier bias lines
  cmfb_reference    sink replica, the first OTA's CMFB refresh reference
  refgen            VCMO = VDD/2 and VCMI = VDD/4
