@@ -19,7 +19,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/crossings.mk
 
-spice/tap_decoder.spice: | $(VENV)/.done
+spice/tap_decoder.spice $(MAP_LIBERTY): | $(VENV)/.done
 
 # ---------------------------------------------------------------------------
 # Python environment
