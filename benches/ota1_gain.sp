@@ -99,25 +99,29 @@ RHLDB HLDBS HOLDB 100
 * Input walk
 * ============================================================================
 * The sampled difference changes in the middle of phase 2. Three quiet
-* clocks hold the output at zero and two clocks of -0.2 V take it to -0.4 V.
-* Then hold clocks, with nothing sampled, alternate with eight steps of
-* +0.1 V. Readings come only from hold clocks, so that the settling tail of
-* a step is not taken for gain.
+* clocks hold the output at zero, four clocks of -95 mV take it to -0.38 V,
+* and two hold clocks, with nothing sampled, let it settle. A step of -20 mV
+* then takes it to -0.4 V, and steps of 0.1 V to +0.3 V, 80 mV and a last
+* 20 mV to +0.4 V follow, each with one hold clock. The gain is lowest at the
+* ends of the swing, and the 20 mV chords read it there, both taken outwards.
+* Readings come only from hold clocks, so that the settling tail of a step
+* is not taken for gain. A walk to -0.38 V in two clocks left a tail of
+* 15 uV at the OTA input that took four clocks to settle.
 
 .param tq = {0.75*tclk}
 .param tw = {2*tclk + tq}
-VXD   XD 0 pwl(0 0 {tw} 0 {tw + 2n} -0.2 {tw + 2*tclk} -0.2
-+ {tw + 2*tclk + 2n} 0 {tw + 3*tclk} 0 {tw + 3*tclk + 2n} 0.1
-+ {tw + 4*tclk} 0.1 {tw + 4*tclk + 2n} 0 {tw + 5*tclk} 0
-+ {tw + 5*tclk + 2n} 0.1 {tw + 6*tclk} 0.1 {tw + 6*tclk + 2n} 0
-+ {tw + 7*tclk} 0 {tw + 7*tclk + 2n} 0.1 {tw + 8*tclk} 0.1
-+ {tw + 8*tclk + 2n} 0 {tw + 9*tclk} 0 {tw + 9*tclk + 2n} 0.1
-+ {tw + 10*tclk} 0.1 {tw + 10*tclk + 2n} 0 {tw + 11*tclk} 0
-+ {tw + 11*tclk + 2n} 0.1 {tw + 12*tclk} 0.1 {tw + 12*tclk + 2n} 0
-+ {tw + 13*tclk} 0 {tw + 13*tclk + 2n} 0.1 {tw + 14*tclk} 0.1
-+ {tw + 14*tclk + 2n} 0 {tw + 15*tclk} 0 {tw + 15*tclk + 2n} 0.1
-+ {tw + 16*tclk} 0.1 {tw + 16*tclk + 2n} 0 {tw + 17*tclk} 0
-+ {tw + 17*tclk + 2n} 0.1 {tw + 18*tclk} 0.1 {tw + 18*tclk + 2n} 0)
+VXD   XD 0 pwl(0 0
++ {tw} 0 {tw + 2n} -0.095 {tw + 4*tclk} -0.095 {tw + 4*tclk + 2n} 0
++ {tw + 6*tclk} 0 {tw + 6*tclk + 2n} -0.02 {tw + 7*tclk} -0.02 {tw + 7*tclk + 2n} 0
++ {tw + 8*tclk} 0 {tw + 8*tclk + 2n} 0.1 {tw + 9*tclk} 0.1 {tw + 9*tclk + 2n} 0
++ {tw + 10*tclk} 0 {tw + 10*tclk + 2n} 0.1 {tw + 11*tclk} 0.1 {tw + 11*tclk + 2n} 0
++ {tw + 12*tclk} 0 {tw + 12*tclk + 2n} 0.1 {tw + 13*tclk} 0.1 {tw + 13*tclk + 2n} 0
++ {tw + 14*tclk} 0 {tw + 14*tclk + 2n} 0.1 {tw + 15*tclk} 0.1 {tw + 15*tclk + 2n} 0
++ {tw + 16*tclk} 0 {tw + 16*tclk + 2n} 0.1 {tw + 17*tclk} 0.1 {tw + 17*tclk + 2n} 0
++ {tw + 18*tclk} 0 {tw + 18*tclk + 2n} 0.1 {tw + 19*tclk} 0.1 {tw + 19*tclk + 2n} 0
++ {tw + 20*tclk} 0 {tw + 20*tclk + 2n} 0.1 {tw + 21*tclk} 0.1 {tw + 21*tclk + 2n} 0
++ {tw + 22*tclk} 0 {tw + 22*tclk + 2n} 0.08 {tw + 23*tclk} 0.08 {tw + 23*tclk + 2n} 0
++ {tw + 24*tclk} 0 {tw + 24*tclk + 2n} 0.02 {tw + 25*tclk} 0.02 {tw + 25*tclk + 2n} 0)
 BXP   VXP_S 0 v = v(VCMO_S) + v(XD)/2
 BXN   VXN_S 0 v = v(VCMO_S) - v(XD)/2
 RXP   VXP_S VXP 1k
@@ -157,11 +161,11 @@ save v(xs0.outp) v(xs0.outn) v(xs0.sump) v(xs0.sumn)
 * ============================================================================
 * Walk in each mode
 * ============================================================================
-* Output and OTA input are read 3 ns before PH2 falls in the nine hold
-* clocks, where the output stands at -0.4 V to +0.4 V in 0.1 V steps. A step
-* cap avoids a timestep failure at a PH2 edge in low-power mode. It is 2 ns in
-* fast mode and 4 ns in low-power mode, which at tt moved the lowest reading
-* by 0.04 dB from a 1 ns cap for 0.43 of its CPU time.
+* Output and OTA input are read 3 ns before PH2 falls in the eleven hold
+* clocks, where the output stands at -0.4 V to +0.4 V. A step cap avoids a
+* timestep failure at a PH2 edge in low-power mode. It is 2 ns in fast mode
+* and 4 ns in low-power mode, which at tt moved the lowest reading by
+* 0.04 dB from a 1 ns cap for 0.43 of its CPU time.
 
 foreach mode 0 1
   alterparam lp = $mode
@@ -170,7 +174,7 @@ foreach mode 0 1
   let vref_op = v(vref)
   alterparam cmc0 = $&vref_op
   reset
-  let tstop = 22 * 312.5e-9 * (1 + 3*$mode)
+  let tstop = 29 * 312.5e-9 * (1 + 3*$mode)
   let tmax  = 2e-9 * (1 + $mode)
   tran 1n $&tstop 0 $&tmax
   let period = 312.5e-9 * (1 + 3*$mode)
@@ -179,8 +183,8 @@ foreach mode 0 1
   foreach stage 0 1
     let vod = v(xs{$stage}.outp) - v(xs{$stage}.outn)
     let vid = v(xs{$stage}.sump) - v(xs{$stage}.sumn)
-    let k = 5
-    while k <= 21
+    let k = 8
+    while k <= 28
       let tread = (k + 1)*period - 6e-9 - 3e-9
       let vo = -999
       let vi = -999
@@ -190,7 +194,7 @@ foreach mode 0 1
         echo "error: no reading at clock $&k, stage $stage"
         quit 1
       end
-      if k > 5
+      if k > 8
         * A gain of the wrong sign counts as -100 dB
         let gain = (vo - vo_last) / (vi - vi_last)
         let gain_db = -100
