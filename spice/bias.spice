@@ -70,12 +70,14 @@ XMP3A PCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMP3B PCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3C VCN VCP PCN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Self-cascode: diode at the OTA NMOS cascode density (2 uA/um), triode
-* device sets the folding node. L = 6 lifts it clear of the VDSAT of
-* ota1's long sinks and keeps it below the input pairs' drain limit at
-* fast_hot, where the pair sources fall to about 0.6 V.
+* Self-cascode: diode at the OTA NMOS cascode density (1 uA/um), triode
+* device sets the folding node. At ff, 1.62 V and 125 C the node must lie
+* between the VDSAT of ota1's long sinks (0.30 V) and the drain limit of
+* its input pairs (0.43 V at VCMI). L = 5 puts it at 0.35 V, nearer the
+* sinks, because near their limit the eight pair fingers load the node far
+* more than the sinks do.
 XMN3D VCN VCN NCS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3T NCS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3T NCS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
