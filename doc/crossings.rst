@@ -59,10 +59,13 @@ stay 1.0 V apart and centred on VDD/2. The table lists the corners.
 2. Results
 ----------
 
-The figures below come from ``make crossings`` on commit 397759a, one bench
-after another. ota1_gain and ota1_noise hold the extracted ota1 and
-sc_integrator1, and the other benches run on the schematic. Both modes are
-given where the bench has them, as fast / low power.
+The figures below come from ``signoff sim crossings/crossings.toml BENCH
+--samples 0 --corner ...`` on commit 0c44e1e, one bench after another.
+ota1_gain and ota1_noise hold the extracted ota1 and sc_integrator1, and the
+other benches run on the schematic. The locked rows hold at these corners
+too, because the configuration includes them, so each run also judges the
+gain rows there. Both modes are given where the bench has them, as fast /
+low power.
 
 .. list-table::
    :header-rows: 1
@@ -73,45 +76,45 @@ given where the bench has them, as fast / low power.
      - ota2_gain (dB)
      - switches, worst share of its limit
    * - ss_hot_low
-     - 57.79 / 62.35
-     - 12.66 / 12.27
-     - 56.30 / 62.49
+     - 59.06 / 60.39
+     - 12.72 / 12.59
+     - 58.52 / 62.23
      - 0 over
    * - ff_cold_high
-     - 67.89 / 63.73
-     - 10.93 / 10.29
-     - 66.79 / 65.32
+     - 66.73 / 61.83
+     - 11.01 / 10.58
+     - 66.66 / 64.84
      - 0 over
    * - ff_hot_low
-     - 50.97 / 59.47
-     - 15.32 / 13.06
-     - **47.38** / 59.74
+     - 54.46 / 57.60
+     - 14.01 / 13.60
+     - 52.67 / 59.87
      - 0 over
    * - ss_cold_high
-     - 68.81 / 65.65
-     - 10.64 / 9.63
-     - 67.78 / 66.45
+     - 67.92 / 63.92
+     - 10.66 / 9.79
+     - 67.65 / 65.96
      - 0 over
    * - ss_passives_low
-     - 66.85 / 64.97
-     - 11.70 / 10.63
-     - 64.94 / 65.53
+     - 66.29 / 63.12
+     - 11.73 / 10.84
+     - 65.21 / 65.09
      - 0 over
    * - ff_passives_high
-     - 64.75 / 62.89
-     - 11.69 / 10.99
-     - 63.63 / 64.14
+     - 63.93 / 60.84
+     - 11.79 / 11.35
+     - 63.89 / 63.70
      - 0 over
 
-The second OTA's fast-mode gain at ff, 125 C and 1.62 V is 47.38 dB against
-the specification's 50 dB. Its NMOS cascodes share VCN with the first OTA,
-whose line was raised for the long sinks (design note 12), and at low supply
-and high temperature the second OTA's folding node is left with too little
-headroom. A separate cascode line for the first OTA would give the second
-its old bias back. The case stays in the crossing run and in
-signoff/pending. The first OTA's fast-mode gain at the same corner is
-50.97 dB, close to the limit, where the first landing's schematic gave
-49.03 dB.
+The ota1_gain deck reads the gain at the ends of the +-0.4 V swing as
+20 mV chords, and the ota2_gain deck reads 0.1 V chords. At ff, 125 C and
+1.62 V the first OTA's fast-mode gain was 49.64 dB before the NMOS cascode
+line was lowered and the second OTA's 47.35 dB (design notes 37 and 38).
+The second OTA's reading there is 2.67 dB over the specification's 50 dB,
+short of the 3 dB that the plan asks at every crossing, and a DC walk of
+its schematic gives 52.71 dB at +-0.4 V. Both cases stay in the crossing
+run. The first OTA at an input common mode of VCMI - 0.1 V is not run by
+its deck and is listed in signoff/pending.
 
 3. Not run
 ----------

@@ -503,3 +503,58 @@ are still shorted and the latches held. ``make full-scale-start`` at
 fast_hot (commit cb0147d, extracted first integrator) then gave the same 26
 codes after the start from the operating point and after the reset pulse in
 all four runs, with peaks of 0.165 V (v1) and 0.184 V (v2).
+
+37. Gain chords short of the ends of the swing
+----------------------------------------------
+
+The ota1_gain walk read the gain as the chord of each 0.1 V step from -0.4 V
+to +0.4 V, so its outermost readings were the slopes near +-0.35 V. At ff,
+1.62 V and 125 C (ff_hot_low of the crossing configuration) it gave 50.99 dB
+in fast mode for the extracted first OTA, while a DC walk of the same
+netlist in 5 mV steps gave 49.4 dB at +-0.4 V. That DC walk is a design deck
+kept outside the project. It holds the OTA with its bias and cmfb_reference
+cells, VCMO and VCMI at VDD/2 and VDD/4, closes the loop to each output
+level through a behavioural source, and sets CMC to the output common mode
+less VCMO plus VREF, the balance of the switched-capacitor CMFB. The walk
+now ends in a 20 mV step at each end, both taken outwards, because the
+integrator leaks towards zero between readings and so lengthens an inward
+step. The first cut reached -0.38 V in two clocks of -0.19 V. Its reading
+there was still moving at the OTA input, by 15 uV over the next four hold
+clocks, and put the negative end 1.9 dB below the positive one on the
+schematic. Four clocks of -95 mV followed by two hold clocks bring both ends
+within 0.4 dB of the DC walk. The bench then gave 49.64 dB at ff_hot_low
+with the extracted first OTA (``signoff sim crossings/crossings.toml
+ota1_gain --corner ff_hot_low``, commit ae30298), so the locked row
+ota1_gain_fast missed there.
+
+38. Folding node against the input pairs at low supply
+------------------------------------------------------
+
+At ff_hot_low the first OTA's folding node sat at 0.39 V. The sinks need
+0.30 V and the input pairs, whose sources sit at 0.52 V at VCMI, need the
+node below 0.43 V, so the pairs were 31 mV from triode. Their eight fingers
+a side then loaded the folding node with 26 uS against 1.9 uS of the sinks,
+and the NMOS cascodes gave little gain. At Vod = +0.4 V the low output's
+NMOS cascode added 0.48 uS to the output conductance and the high output's
+PMOS cascode, at its VDSAT, added 0.05 uS (schematic operating point), so
+the NMOS side lost most of the gain. A VCP 0.13 V lower cost 0.8 dB on the
+schematic. VCN 53 mV lower took the DC walk of the extracted OTA at +-0.4 V
+from 49.43 dB to 54.18 dB, and a VCP 81 mV higher on top of that added 0.5
+dB for 60 mV less headroom of the PMOS loads at every corner, so it was left
+out. The triode device of the VCN self-cascode is now 1/5 um, which puts the
+folding node at 0.35 V at ff_hot_low. In ``signoff sim
+crossings/crossings.toml BENCH --samples 0`` at the nine corners (commit
+ae30298 before, 0c44e1e after) ota1_gain (extracted) then gave 54.46 dB in
+fast mode there, the lowest of the nine corners, and ota2_gain (schematic),
+whose folding node follows the same VCN, rose from 47.35 dB to 52.67 dB. The
+low-power readings fell by 1.3 dB to 2.0 dB (lowest 57.60 dB at ff_hot_low),
+because the low-power folding node falls with VCN and leaves the sinks 13 mV
+to 34 mV above VDSAT at tt, slow_cold, fast_hot and ff_hot_low.
+
+The gain benches hold the OTA input common mode at VCMI and VCMI + 0.1 V. An
+input common mode of VDD/2 + 0.1 V puts the first OTA's input common mode at
+VCMI - 0.1 V, where the pairs' sources fall to 0.42 V at ff_hot_low. There
+the DC walk gives 46.5 dB on the schematic (38.4 dB before the change) and
+45.3 dB extracted at +-0.4 V in fast mode, which is listed in
+signoff/pending. The pairs' drain limit then lies only 23 mV above the
+sinks' VDSAT, so no setting of VCN alone holds both.

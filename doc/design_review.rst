@@ -318,3 +318,26 @@ that turn on the SNDR.
    * - 10, ladder unit matching
      - ladder taps of the 40 quantizer samples in the model bench
      - stretch rows met, 77.26 dB at worst
+
+5. Crossings
+------------
+
+The table below gives the finding of the crossing runs (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - State
+   * - 20
+     - 0.1 V chords passed the extracted first OTA at 50.99 dB at ff,
+       1.62 V, 125 C, where +-0.4 V gives 49.6 dB.
+     - medium
+     - 20 mV end chords, VCN 53 mV lower.
+     - ota1_gain at the crossings.
+     - 54.46 dB (extracted)
