@@ -12,6 +12,9 @@
 .param vcmi  = {vdd/4}
 .param vlift = 0.1
 .param cmc0  = 0.7
+.param walk  = 1
+.param trim0 = 0
+.param trim1 = 0
 
 * ============================================================================
 * Integrator and its loads
@@ -122,10 +125,16 @@ VXD   XD 0 pwl(0 0
 + {tw + 20*tclk} 0 {tw + 20*tclk + 2n} 0.1 {tw + 21*tclk} 0.1 {tw + 21*tclk + 2n} 0
 + {tw + 22*tclk} 0 {tw + 22*tclk + 2n} 0.08 {tw + 23*tclk} 0.08 {tw + 23*tclk + 2n} 0
 + {tw + 24*tclk} 0 {tw + 24*tclk + 2n} 0.02 {tw + 25*tclk} 0.02 {tw + 25*tclk + 2n} 0)
-BXP   VXP_S 0 v = v(VCMO_S) + v(XD)/2
-BXN   VXN_S 0 v = v(VCMO_S) - v(XD)/2
-RXP   VXP_S VXP 1k
-RXN   VXN_S VXN 1k
+
+* Each stage has its own input, so that its own offset can be trimmed out
+BXP0  VXP0_S 0 v = v(VCMO_S) + ({walk}*v(XD) + {trim0})/2
+BXN0  VXN0_S 0 v = v(VCMO_S) - ({walk}*v(XD) + {trim0})/2
+BXP1  VXP1_S 0 v = v(VCMO_S) + ({walk}*v(XD) + {trim1})/2
+BXN1  VXN1_S 0 v = v(VCMO_S) - ({walk}*v(XD) + {trim1})/2
+RXP0  VXP0_S VXP0 1k
+RXN0  VXN0_S VXN0 1k
+RXP1  VXP1_S VXP1 1k
+RXN1  VXN1_S VXN1 1k
 
 * DAC plates at VCMO, or higher so that the OTA input common mode sits at
 * VCMI + 0.1 V. The step at the plates appears at the OTA input in full once
@@ -140,9 +149,9 @@ RR1N  VRH_S  VR1N 7k
 * Stages at the two input common modes
 * ============================================================================
 
-XS0 VXP VXN VR0P VR0N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
+XS0 VXP0 VXN0 VR0P VR0N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB HOLD HOLDB VDD 0 gain_stage
-XS1 VXP VXN VR1P VR1N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
+XS1 VXP1 VXN1 VR1P VR1N VCMO VCMI VBP VCP VCN VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB HOLD HOLDB VDD 0 gain_stage
 
 * Start values for the floating nodes. CM starts at VREF, where the refresh
@@ -169,10 +178,44 @@ save v(xs0.outp) v(xs0.outn) v(xs0.sump) v(xs0.sumn)
 
 foreach mode 0 1
   alterparam lp = $mode
+  alterparam walk = 0
+  alterparam trim0 = 0
+  alterparam trim1 = 0
   reset
   op
   let vref_op = v(vref)
   alterparam cmc0 = $&vref_op
+  reset
+
+  * Offset trim. The integrator has no offset storage, so a stage with
+  * mismatch integrates its input offset, up to 5 mV a clock, and the walk
+  * would drift off +-0.4 V and swamp the 20 mV steps. The drift over clocks
+  * 3 to 5 of a run with nothing sampled gives each stage's trim, which its
+  * input then carries with the opposite sign.
+  let tstop = 6 * 312.5e-9 * (1 + 3*$mode)
+  let tmax  = 2e-9 * (1 + $mode)
+  tran 1n $&tstop 0 $&tmax
+  let period = 312.5e-9 * (1 + 3*$mode)
+  foreach stage 0 1
+    let vod = v(xs{$stage}.outp) - v(xs{$stage}.outn)
+    let tfirst = 4*period - 9e-9
+    let tlast  = 6*period - 9e-9
+    let vfirst = -999
+    let vlast  = -999
+    meas tran vfirst find vod at=$&tfirst
+    meas tran vlast find vod at=$&tlast
+    if vfirst < -900 | vlast < -900
+      echo "error: no trim reading, stage $stage"
+      quit 1
+    end
+    let trim = (vfirst - vlast)/2
+    set trim{$stage} = "$&trim"
+    echo "mode $mode stage $stage trim $&trim V"
+  end
+  destroy all
+  alterparam walk = 1
+  alterparam trim0 = $trim0
+  alterparam trim1 = $trim1
   reset
   let tstop = 29 * 312.5e-9 * (1 + 3*$mode)
   let tmax  = 2e-9 * (1 + $mode)
