@@ -60,12 +60,12 @@ stay 1.0 V apart and centred on VDD/2. The table lists the corners.
 ----------
 
 The figures below come from ``signoff sim crossings/crossings.toml BENCH
---samples 0 --corner ...`` on commit 0c44e1e, one bench after another.
-ota1_gain and ota1_noise hold the extracted ota1 and sc_integrator1, and the
-other benches run on the schematic. The locked rows hold at these corners
-too, because the configuration includes them, so each run also judges the
-gain rows there. Both modes are given where the bench has them, as fast /
-low power.
+--samples 0 --corner ...``, one bench after another, on commit 97c172b for
+ota1_gain and on commit 0c44e1e for the others. ota1_gain and ota1_noise
+hold the extracted ota1 and sc_integrator1, and the other benches run on the
+schematic. The locked rows apply at these corners too, because the
+configuration includes them, so each run also judges the gain rows there.
+Both modes are given where the bench has them, as fast / low power.
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +76,22 @@ low power.
      - ota2_gain (dB)
      - switches, worst share of its limit
    * - ss_hot_low
-     - 59.06 / 60.39
+     - 59.02 / 60.42
      - 12.72 / 12.59
      - 58.52 / 62.23
      - 0 over
    * - ff_cold_high
-     - 66.73 / 61.83
+     - 66.77 / 61.84
      - 11.01 / 10.58
      - 66.66 / 64.84
      - 0 over
    * - ff_hot_low
-     - 54.46 / 57.60
+     - 54.47 / 57.61
      - 14.01 / 13.60
      - 52.67 / 59.87
      - 0 over
    * - ss_cold_high
-     - 67.92 / 63.92
+     - 67.87 / 63.62
      - 10.66 / 9.79
      - 67.65 / 65.96
      - 0 over

@@ -527,6 +527,18 @@ with the extracted first OTA (``signoff sim crossings/crossings.toml
 ota1_gain --corner ff_hot_low``, commit ae30298), so the locked row
 ota1_gain_fast missed there.
 
+In the CI run of commit 1cedf58 three of the 40 mismatch samples at
+slow_cold then read -100 dB in fast mode, the mark of a chord of the wrong
+sign. The integrator stores no offset, so a stage with 1.5 mV to 5 mV of
+input offset drifted by that much a clock. The -20 mV step at the negative
+end shrank to a few mV, lost in the settling residue, and those walks spanned
+-0.33 V to +0.57 V rather than +-0.4 V. The earlier walk had drifted in the
+same way, unseen because its 0.1 V steps all ran one way. The deck now runs
+six clocks with nothing sampled, takes each stage's drift over clocks 3 to 5
+and offsets that stage's input by the opposite. Copies of the CI run's decks
+for samples 1, 2, 18 and 24 then gave 65.99 dB to 66.28 dB in fast mode, and
+the 5 mV sample walked from -0.391 V to +0.407 V (commit 97c172b).
+
 38. Folding node against the input pairs at low supply
 ------------------------------------------------------
 

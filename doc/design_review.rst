@@ -340,4 +340,4 @@ The table below gives the finding of the crossing runs (doc/crossings.rst).
      - medium
      - 20 mV end chords, VCN 53 mV lower.
      - ota1_gain at the crossings.
-     - 54.46 dB (extracted)
+     - 54.47 dB (extracted)
