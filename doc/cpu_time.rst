@@ -1,6 +1,6 @@
 .. ---------------------------------------------------------------------------
 .. cpu_time.rst
-.. CPU time of the whole-circuit run and of CI
+.. CPU time of the whole-circuit runs and of CI
 .. ---------------------------------------------------------------------------
 
 Agrelta CPU time
@@ -9,271 +9,255 @@ Agrelta CPU time
 1. Machine
 ----------
 
-The times below were taken on one machine with 8 cores (``nproc``) and
-24 GiB of memory, ngspice 45 on one thread a run.
+Every time below was taken on one machine with 8 cores (``nproc``, one
+thread a core) and 24 GiB of memory, with ngspice 45 on one thread a run.
+The CPU time of a run grows with the load on the machine, because the cores
+share the cache and the memory bandwidth. The tight reference of section 3
+took 924 s of CPU with about seven runs on the machine and 1962 s with
+eighteen, so every figure below names the load it was taken under.
 
-2. Whole-circuit transient
---------------------------
+2. Whole-circuit run
+--------------------
 
-One whole-circuit transient is 160 clocks (32 settling and 128 window
-clocks) of the schematic of every block, with 100 time points a clock. The
-runs of commit 6d75312 also had time-step breakpoints after the falling CLK
-edge, and the current deck adds two after the rising edge, which cost no
-measurable time in a 16-clock run. The CPU time is printed by the modulator
-bench (cpu_*_s) and is given in the table below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - Run
-     - Fast mode
-     - Low-power mode
-     - Load on the machine
-   * - ``signoff sim ... modulator --corner tt``, first cut before the
-       flash timing change, no breakpoints
-     - 1095 s to 1118 s
-     - 1118 s to 1161 s
-     - 4 runs and the design benches of other blocks
-   * - ``signoff run``, commit 6d75312, tt
-     - 1429 s to 1446 s
-     - 1455 s to 1479 s
-     - 12 whole-circuit runs and the block benches, load average 18
-   * - ``signoff run``, commit 6d75312, slow_cold
-     - 1471 s to 1482 s
-     - 1524 s to 1528 s
-     - as above
-   * - ``signoff run``, commit 6d75312, fast_hot
-     - 1424 s to 1425 s
-     - 1406 s to 1448 s
-     - as above
-
-A 160-clock run therefore takes about 18 to 25 CPU minutes, more than the
-5 to 12 minutes that the plan estimated. The time grows with the load
-because the 8 cores share memory bandwidth.
-
-3. Sign-off and CI
-------------------
-
-``signoff run signoff/agrelta.toml`` on commit 6d75312 took 55 min 13 s of
-wall time and 394 CPU minutes. It ran the modulator bench (four
-whole-circuit runs) at each of the three corners, the start-up bench at
-each corner, the OTA gain and loop benches at each corner, and 40 mismatch
-samples of ota1_gain and of the comparator at slow_cold. The steps of
-``.ci/run`` before it (Python environment, decoder netlist, ``make test``)
-took 20 s. The whole CI is thus about 56 minutes on 8 cores, against the
-30-minute aim of the plan. A clean-clone ``.ci/run`` of commit 60dd224 took
-55 min 41 s of wall time and 422 CPU minutes, and failed only because the
-start-up bench ran past its 30-minute time-out (design notes, note 9). The twelve whole-circuit runs set its critical
-path, so the CI budget is reset to about 400 core-minutes.
-
-4. Truncation-error factor
---------------------------
-
-The whole-circuit runs use ``.option trtol=10`` in place of ngspice's
-default of 7. The modulator bench was run at tt with both settings
-(``AGRELTA_TRTOL=7`` and ``AGRELTA_TRTOL=10``, ``signoff sim
-signoff/agrelta.toml modulator --corner tt --samples 0``, commit 50fc69c,
-schematic, four runs at a time beside the design benches of other blocks).
-The table below compares the four runs of each setting.
+One whole-circuit run is 160 clocks (32 settling and 128 window clocks) of
+every block as transistors, with the first integrator extracted. The table
+below gives the MOSFET census of the top cell, counted through its
+subcircuits in the netlist of ``signoff sim signoff/agrelta.toml
+full_scale_start --corner tt`` (commit 65d1f44, with the decoder of commit
+cb0147d), against the census of the landing before.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - CPU, trtol 7
-     - CPU, trtol 10
-     - Windowed value, both settings
-     - v1 / v2 peak, trtol 7
-     - v1 / v2 peak, trtol 10
-     - Codes that differ
-   * - fast, +0.5 V
-     - 1241 s
-     - 868 s
-     - 500.412 mV
-     - 0.266 / 0.242 V
-     - 0.266 / 0.282 V
-     - 48 of 160, from clock 35
-   * - fast, -0.5 V
-     - 1215 s
-     - 853 s
-     - -500.412 mV
-     - 0.255 / 0.223 V
-     - 0.266 / 0.271 V
-     - 47 of 160, from clock 35
-   * - low power, +0.5 V
-     - 1229 s
-     - 878 s
-     - 500.343 mV
-     - 0.269 / 0.253 V
-     - 0.255 / 0.287 V
-     - 45 of 160, from clock 21
-   * - low power, -0.5 V
-     - 1222 s
-     - 908 s
-     - -500.343 mV
-     - 0.263 / 0.256 V
-     - 0.253 / 0.280 V
-     - 33 of 160, from clock 21
+   * - Block
+     - Before
+     - Now
+   * - clock_gen
+     - 356 (kit cells)
+     - 68 (own devices)
+   * - tap_decoder with the synchroniser
+     - 310 (popcount DOUT)
+     - 308 (DOUT from SEL, four synchroniser stages)
+   * - quantizer (summer and seven comparators)
+     - 299
+     - 271 (own 14-device latches in place of 18 kit-cell devices)
+   * - integrator1 (extracted), integrator2, DAC switches, bias, rest
+     - 312
+     - 332 (reset clamps and CMFB presets)
+   * - total
+     - 1277
+     - 979
 
-The setting of 10 runs 1.41 times faster. Over 160 clocks the code sequences
-part after 21 to 35 clocks, once a decision near a threshold falls the other
-way, so the 16-clock finding that every code is unchanged does not carry to
-the whole run. Both settings give the same windowed value to 1 uV, which is
-what the conversion and agreement rows read, and peaks within 48 mV, well
-inside the +-0.4 V swing. The setting was taken on that ground. The
-comparison was run at tt only. It has not been run at slow_cold and
-fast_hot, which signoff/pending records.
+A 64-clock run of the full-scale start bench at tt took 490 s to 530 s of
+CPU with the kit-cell clock generator and 236 s to 280 s with the new one,
+four runs at a time beside two to four other runs (commits 3036ecd and
+6ccb92a with the clock generator of bb926aa).
 
-The same comparison at slow_cold (commit 228eab1, the new first OTA on the
-schematic with the comparators of the first landing, eight runs at a time)
-gave windowed values within 0.14 mV of each other, v1 peaks within 6 mV and
-v2 peaks within 42 mV, with 46 to 66 of 160 codes differing. There the
-setting of 10 ran only 1.04 to 1.17 times faster (1265 s to 1443 s against
-1450 s to 1502 s of CPU), under a load of about ten runs on the 8 cores.
+3. Solver setting
+-----------------
 
-5. Whole circuit with the drawn first integrator
-------------------------------------------------
+``make solver-compare`` runs the whole-circuit deck at +0.5 V over 160
+clocks in both modes at each corner with a tight reference setting
+(reltol 2e-4, trtol 7, step cap of period/200) and two candidates:
+``.option klu reltol=2e-3 trtol=10`` with a step cap of period/50, and the
+same with ``xmu=0.4``. A candidate holds where its windowed value is within
+0.2 mV of the reference, its v1 and v2 peaks are inside ±0.4 V and within
+50 mV of the reference's, and its codes do not split from the reference's
+in the first 16 clocks after the release of reset. Each corner's six runs
+ran at once, the three corners together (eighteen runs on the 8 cores).
 
-The mended circuit adds seven preamplifiers, the threshold string, the sink
-replica and the extracted first integrator (1105 subcircuit and device lines
-and 850 capacitors in the whole-circuit netlist, against 846 lines before).
-A 16-clock fast-mode run at tt took 107 s of CPU. The modulator bench at tt
-and at slow_cold (commit 2f47d1c, eight runs at a time with two start-up
-runs beside them, about ten runs on the 8 cores) took 1610 s to 1738 s of
-CPU a run and about 33 minutes of wall time. The start-up bench at slow_cold
-took 1001 s and 1067 s of CPU for its two runs of 98 clocks and 18 minutes
-of wall time.
+The first comparison, on commit 65d1f44 with the reset released in one
+step, failed at fast_hot in low-power mode, where every setting split at
+the first decision. Its cause lay in the circuit (design notes, note 36),
+and the reset is now released in two steps. The table below gives the
+second comparison, on commit cb0147d, for the KLU candidate.
 
-The sign-off run starts the twelve whole-circuit runs, the six start-up runs
-and the block benches together, about twenty runs on the 8 cores, twice the
-load of the runs above. The time-outs were first set to 100 minutes and
-60 minutes from these figures, and section 6 gives those taken from the CI
-run. The CPU budget built from these figures is given below.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Reference value, v1 / v2 peak
+     - Value distance
+     - v1 / v2 peak distance
+     - First split
+     - CPU against the reference
+     - Holds
+   * - tt, fast
+     - 500.618 mV, 0.273 / 0.144 V
+     - 0.000 mV
+     - 11.4 / 2.0 mV
+     - clock 77
+     - 0.244 (609 s)
+     - yes
+   * - tt, low power
+     - 500.549 mV, 0.258 / 0.151 V
+     - 0.000 mV
+     - 18.6 / 4.2 mV
+     - clock 112
+     - 0.245 (636 s)
+     - yes
+   * - slow_cold, fast
+     - 500.549 mV, 0.263 / 0.143 V
+     - 0.000 mV
+     - 15.5 / 0.6 mV
+     - clock 113
+     - 0.266 (669 s)
+     - yes
+   * - slow_cold, low power
+     - 500.618 mV, 0.280 / 0.154 V
+     - 0.000 mV
+     - 9.0 / 8.5 mV
+     - clock 42
+     - 0.266 (713 s)
+     - yes
+   * - fast_hot, fast
+     - 500.549 mV, 0.274 / 0.145 V
+     - 0.000 mV
+     - 3.9 / 2.1 mV
+     - clock 13
+     - 0.208 (466 s)
+     - no
+   * - fast_hot, low power
+     - 500.549 mV, 0.289 / 0.149 V
+     - 0.000 mV
+     - 85.9 / 64.2 mV
+     - clock 0
+     - 0.212 (509 s)
+     - no
+
+The ``xmu=0.4`` candidate held only at tt and slow_cold in low-power mode
+and at slow_cold in fast mode, with v1 and v2 peaks up to 0.583 V and
+0.664 V where it failed. The reference itself took 2241 s to 2683 s of CPU
+a run under that load. At fast_hot the KLU candidate decided the first
+clock in low-power mode differently from the reference, whose comparator 6
+had 34 mV at its preamplifier output there. A copy of the same deck run
+for 8 clocks (a shorter stop time, so a different first time step) decided
+that clock as the reference did, so the split comes from the setting's
+integration of the first clocks and not from a marginal decision. In the
+first comparison the candidate had held in five of the six cases with a
+split at clock 27 or later, and two more candidates tried at fast_hot in
+low-power mode (KLU at reltol 2e-3 with a step cap of period/100, and KLU at
+the default reltol with period/50) split at the first clock as well.
+
+The candidate fails the gate at fast_hot, so the whole-circuit runs keep
+the present setting (trtol 10, default reltol and solver, step cap of
+period/100). That setting took about 1.85 times the CPU of the KLU
+candidate in an 8-clock low-power run at fast_hot (70 s against 38 s, with
+the tight setting at 113 s).
+
+4. Block runs of the model
+--------------------------
+
+The model bench runs its own block decks at each corner (agrelta/blocks.py
+writes each run's CPU to block_cpu.json). At tt on commit 3036ecd with the
+clock generator of bb926aa, with two to six other runs on the machine, they
+took 907 s in all: the 41 quantizer sample runs 474 s, dac_levels 145 s,
+the quantizer deck 114 s, ota1_gain 77 s, ota1_settling 64 s, ota2_gain
+29 s and the noise decks 3 s. The model of the two modes adds about 30 s.
+Three attempts were made to bring the bench to 8 CPU minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Measured effect
+   * - 1
+     - The model's copy of the quantizer deck searches the VDD/2 input
+       common mode alone (the model reads no other)
+     - about two thirds of the deck's clocks removed
+   * - 2
+     - The sample deck searches 50 mV either side of each threshold in ten
+       halvings to 98 uV, with no bracket runs (20 transients a sample
+       against 28)
+     - one sample at slow_cold 8.7 s against 12.0 s (three runs each), the
+       same taps and trip points within 0.025 mV
+   * - 3
+     - ``.option klu trtol=10`` in the sample deck
+     - 8.3 s against 11.0 s at tt but 10.8 s against 10.7 s at slow_cold,
+       so it was not taken
+
+The first OTA's gain walk also takes a 4 ns step cap in low-power mode in
+place of 2 ns, which cut that deck from 80 s to 55 s at tt and moved the
+lowest low-power reading by 0.04 dB from a 1 ns cap. The walk now has an
+offset trim run of six clocks and 29 clocks of walk in each mode in place
+of 22 (design note 37), and took 89 s to 91 s of CPU in the model's block
+runs of the CI run of section 5.
+
+5. Clean-clone CI run
+---------------------
+
+The clean-clone ``.ci/run`` of commit be82038, with an empty HOME, ended
+SIGNOFF PASS for both configurations. It was timed by ``/usr/bin/time -v``,
+and a sampler read the memory in use (MemTotal less MemAvailable) and the
+process count every 5 s. The machine ran nothing else, and the memory in
+use was 0.35 GB before the start. The table below gives the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+     - Hold
+     - Aim
+   * - wall time
+     - 66 min 22 s
+     - 45 min
+     - 30 min (specification)
+   * - CPU time, user and system, every process
+     - 482 min (28942 s)
+     - 300 min
+     - 200 min
+   * - memory in use at the peak, whole machine
+     - 13.2 GB
+     - 16 GB
+     -
+   * - ngspice processes at once, at most
+     - 23
+     -
+     -
+   * - processes on the machine, at most
+     - 159
+     -
+     -
+
+The wall time and the CPU time are over their holds, which signoff/pending
+records. The table below splits the run by bench, from the command logs and
+the sign-off report.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Runs
      - CPU a run
-     - CPU in all
-   * - modulator, three corners
-     - 12
-     - 1650 s to 1750 s
-     - about 340 min
-   * - startup, three corners
-     - 6
-     - 1000 s to 1070 s
-     - about 105 min
-   * - block benches and mismatch samples, estimated, not measured
-     - 
-     - 
-     - about 60 min
-   * - total
-     - 
-     - 
-     - about 505 min
-
-On 8 cores this is at least 63 minutes, so the 90-minute hold is met only
-with little margin and the 30-minute aim is unmet. A machine with 2 cores
-would need over four hours, well past the 220 CPU minutes that its
-120 minutes allow, so CI is not expected to pass on such a machine. The
-wall and CPU time of the clean-clone CI run are given in the README.
-
-6. Clean-clone CI run
----------------------
-
-The clean-clone ``.ci/run`` of commit a5d25ab took 5227 s (87 minutes) on
-8 cores, of which the sign-off run of signoff/agrelta.toml took about
-84 minutes and that of signoff/integrator1.toml about 2 minutes. The
-whole-circuit runs took 2058 s to 2247 s of CPU each under the load of about
-twenty runs, and the start-up runs 1317 s to 1485 s. The start-up runs
-finished after about 58 minutes, near their 60-minute time-out, and only
-after the twelve modulator processes were lowered in priority (nice 15) by
-hand at minute 56 for about three minutes, so that run does not show that
-the start-up bench keeps its time-out unaided. The modulator runs finished
-after about 84 minutes. The time-outs are now 90 minutes for the start-up
-bench and 130 minutes for the modulator bench, 1.5 times those wall times.
-The CI is thus near 90 minutes, at the limit of the 90-minute hold, and the
-total CPU of that run was not measured.
-
-The landed CI run of commit 6e2496a passed in 4528 s (75 minutes). Its
-CPU total and its split were not recorded.
-
-7. Model, logic and flow benches
---------------------------------
-
-The model, the logic bench and the stock flow add the runs below, measured
-in design runs of ``signoff sim`` on commits 2d28b46 and dad4b58, each
-beside three to eight other ngspice runs on the 8 cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - CPU
      - Wall
-   * - model bench, block runs of one corner (three at a time)
-     - 1083 s to 1549 s
-     - 394 s to 665 s
-   * - model bench, the model of one mode (80 samples, sweep)
-     - about 15 s
+   * - set-up, decoder netlist, layout and ``make test``
      -
-   * - modulator bench, block runs beside the four transients (one at a
-       time), tt
-     - 599 s
-     - inside the transients' 1596 s
-   * - quantizer_sample bench, one corner
-     - about 15 s
+     - not timed separately
+   * - signoff/integrator1.toml, spec check (gain row at three corners)
      -
-   * - ota1_settling bench, one corner
-     - 42 s to 49 s
-     -
-   * - flow bench
-     - about 95 s
-     - about 95 s
-   * - logic bench
-     - about 1 s
-     -
-
-At three corners the model bench adds about 75 CPU minutes, the modulator's
-block runs about 30, and the planted ladder fault runs the model bench at
-three corners once more, about 75. That is about 180 CPU minutes on top of
-the 505 of section 5.
-
-8. Clean-clone CI run with the model
-------------------------------------
-
-The clean-clone ``.ci/run`` of commit e4fd213 took 105.5 minutes on
-8 cores and ended SIGNOFF PASS for both configurations, with no hand
-intervention. The table gives the times of its long benches, read from
-their command logs and file times.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU a run
-     - Wall from the start of the sign-off run
-   * - modulator, 12 whole-circuit runs
-     - 1821 s to 2052 s
-     - 80 to 85 minutes (time-out 130)
+     - 70 s
+   * - modulator, 12 whole-circuit runs of 160 clocks
+     - 1077 s to 1189 s
+     - inside the spec check's 55 minutes
    * - modulator, block runs beside them
-     - 984 s to 1308 s
-     - inside the above
-   * - startup, 6 runs
-     - 1144 s to 1329 s
-     - 55 to 61 minutes (time-out 90)
-   * - model, block runs of one corner
-     - 1011 s to 1181 s
-     - about 10 minutes each, started after the mismatch samples at
-       minute 80 (time-out 60)
-   * - faults (bias, ladder, logic)
+     - 503 s to 516 s a corner
      -
-     - 13 minutes after the clean items
+   * - startup, 6 runs of 48 clocks
+     - 342 s to 366 s
+     -
+   * - model, block runs of one corner
+     - 748 s to 847 s
+     -
+   * - model, each mode
+     - 12 s to 18 s
+     -
+   * - spec check of signoff/agrelta.toml, every bench
+     -
+     - 3304 s
+   * - faults of signoff/agrelta.toml (bias, ladder, logic)
+     -
+     - 570 s
 
-The sign-off run of signoff/agrelta.toml took 90 minutes for its rows and
-13 minutes for its faults, most of it the ladder fault's three model runs.
-The 90-minute hold is exceeded by about 16 minutes and stays listed in
-signoff/pending, with the 30-minute aim. The CPU total was not measured.
+The twelve whole-circuit runs alone take about 225 CPU minutes, more than
+the 200-minute aim, so a 2-core machine cannot run CI in 120 minutes.

@@ -152,18 +152,13 @@ high R and C) and fast_hot (ff devices, 1.98 V, 125 C, low R and C).
 -----------------------------
 
 The table below gives every row of the specification with its worst figure
-over the three corners. The source column says whether the figure comes
-from the model, the schematic or the extracted first integrator, and which
-run first made it. The runs are the clean-clone CI of commit a5d25ab
-(``signoff run signoff/agrelta.toml``), design runs of ``signoff sim
-signoff/agrelta.toml BENCH --corner C --samples 0`` on commit 2d28b46 (one
-per corner, named "sim"), and ``signoff sim`` of the logic and flow benches
-on the code that commit dad4b58 merged. The clean-clone CI run of commit
-e4fd213 (SIGNOFF PASS for both configurations, 105.5 minutes on 8 cores)
-gave every figure of the table again and measured the agreement rows at
-all three corners. "extracted" means ota1, sc_integrator1 and the
-integrator1 assembly from their layouts (capacitance only) with every other
-cell from its schematic.
+over the three corners, from the clean-clone CI run of commit be82038
+(``signoff run signoff/agrelta.toml``, SIGNOFF PASS for both
+configurations, 66 minutes on 8 cores). The source column says whether the
+figure comes from the model, the schematic or the extracted first
+integrator. "extracted" means ota1, sc_integrator1 and the integrator1
+assembly from their layouts (capacitance only) with every other cell from
+its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -176,111 +171,111 @@ cell from its schematic.
      - Source
    * - sndr_fast
      - >= 74
-     - 82.44 (tt)
+     - 83.25 (tt)
      - dB
-     - model, sim at each corner (84.65 slow_cold, 84.62 fast_hot)
+     - model, 84.51 slow_cold, 84.81 fast_hot
    * - sndr_low_power
      - >= 74
-     - 82.12 (tt)
+     - 82.72 (tt)
      - dB
-     - model, sim at each corner (82.78 slow_cold, 84.84 fast_hot)
+     - model, 83.83 slow_cold, 84.62 fast_hot
    * - sndr_fast_ladder_mismatch (stretch)
      - >= 74
-     - 77.59 (tt)
+     - 78.65 (fast_hot)
      - dB
-     - model, sim at each corner
+     - model
    * - sndr_low_power_ladder_mismatch (stretch)
      - >= 74
-     - 77.26 (tt)
+     - 78.70 (fast_hot)
      - dB
-     - model, sim at each corner
+     - model
    * - model_agreement_fast
      - <= 5
-     - 0.137 (fast_hot)
+     - 0.206 (fast_hot)
      - mV
-     - model against extracted, modulator bench, CI of e4fd213
+     - model against extracted, modulator bench
    * - model_agreement_low_power
      - <= 5
-     - 0.137 (tt)
+     - 0.206 (fast_hot)
      - mV
-     - model against extracted, modulator bench, CI of e4fd213
+     - model against extracted, modulator bench
    * - conversion_fast, conversion_fast_typical
      - <= 10
-     - 0.481
+     - 0.618 (tt)
      - mV
-     - extracted, CI of a5d25ab
+     - extracted
    * - conversion_low_power, conversion_low_power_typical
      - <= 10
-     - 0.481
+     - 0.618 (fast_hot)
      - mV
-     - extracted, CI of a5d25ab
+     - extracted
    * - startup
      - <= 32
-     - 7 (fast_hot)
+     - 6
      - clocks
-     - extracted, CI of a5d25ab
+     - extracted, every corner and mode
    * - power_fast (and its 0.35 mW stretch)
      - <= 0.5
-     - 0.2006 (tt)
+     - 0.2015 (tt)
      - mW
-     - extracted, CI of a5d25ab
+     - extracted
    * - power_low_power
      - <= 0.2
-     - 0.0961 (tt)
+     - 0.0963 (tt)
      - mW
-     - extracted, CI of a5d25ab
+     - extracted
    * - ota1_gain_fast, ota1_gain_low_power
      - >= 50
-     - 61.43, 61.86 (fast_hot)
+     - 61.90, 59.67 (fast_hot)
      - dB
-     - extracted, CI of a5d25ab
+     - extracted, 20 mV chords at the ends of +-0.4 V
    * - ota2_gain_fast, ota2_gain_low_power
      - >= 50
-     - 58.50, 62.69 (fast_hot)
+     - 60.81, 62.47 (fast_hot)
      - dB
-     - schematic, CI of a5d25ab
+     - schematic, 0.1 V chords
    * - ota1 phase margins, differential and common mode
      - >= 60, >= 45
-     - 83.9, 84.7
+     - 83.5, 84.6
      - deg
-     - extracted, CI of a5d25ab
+     - extracted
    * - ota2 phase margins, differential and common mode
      - >= 60, >= 45
-     - 86.1, 64.6
+     - 86.2, 66.2
      - deg
-     - schematic, CI of a5d25ab
+     - schematic
    * - ota1_gain_mismatch_fast, ota1_gain_mismatch_low_power
      - >= 45
-     - 65.99, 63.25
+     - 65.18, 61.42
      - dB
-     - extracted, 40 samples at slow_cold, CI of a5d25ab
+     - extracted, 40 samples at slow_cold
    * - comparator_offset
      - <= 40
      - 10.64
      - mV
-     - schematic, 40 samples at slow_cold, CI of a5d25ab
+     - schematic, 40 samples at slow_cold
    * - logic_bench, logic_reset
      - 0, 0
      - 0, 0
      - checks, bits
-     - RTL in Icarus, ``signoff sim signoff/agrelta.toml logic``
+     - RTL in Icarus
    * - flow_violations
      - 0
      - 0
      - markers
-     - stock OpenROAD flow, ``signoff sim signoff/agrelta.toml flow``
+     - stock OpenROAD flow
    * - flow setup and hold slack, slow corner
      - >= 0
-     - 0.2745, 1.1829
+     - 0.6018, 0.6835
      - ns
      - stock OpenROAD flow, 5 % derate
    * - flow setup and hold slack, fast corner
      - >= 0
-     - 1.5258, 0.4178
+     - 1.5165, 0.2179
      - ns
      - stock OpenROAD flow, 5 % derate
 
-The README's results table follows the same runs. signoff/pending lists
+The README's results table follows the same run. signoff/pending lists
 what is still open.
 
 5. Resolution
@@ -298,7 +293,8 @@ and builds each mode's loop from them.
 
    * - Model parameter
      - Block run
-   * - first and second OTA gain against output, clip at 0.4 V
+   * - first and second OTA gain against output, v1 clipped at the end of the
+       first OTA's gain walk (about 0.4 V)
      - ota1_gain and ota2_gain decks (extracted ota1)
    * - first integrator settling error against step
      - ota1_settling deck (extracted)
@@ -316,8 +312,8 @@ and builds each mode's loop from them.
 The SNDR rows take the schematic DAC levels and the comparator sample with
 the lowest SNDR. The stretch rows also take each sample's ladder taps, so
 that its DAC levels move by the sample's tap errors. The table below gives
-the figures of the design runs on commit 2d28b46 (model bench, sim at each
-corner). The nominal loop has no mismatch.
+the figures of the model bench in the CI run of commit be82038. The nominal
+loop has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -327,41 +323,41 @@ corner). The nominal loop has no mismatch.
      - slow_cold
      - fast_hot
    * - SNDR, fast, nominal
-     - 83.30 dB
-     - 85.50 dB
-     - 85.64 dB
+     - 83.96 dB
+     - 85.51 dB
+     - 85.52 dB
    * - SNDR, fast, worst of 40 comparator samples
-     - 82.44 dB
-     - 84.65 dB
-     - 84.62 dB
+     - 83.25 dB
+     - 84.51 dB
+     - 84.81 dB
    * - SNDR, fast, worst of 40 ladder samples
-     - 77.59 dB
-     - 79.55 dB
-     - 79.23 dB
+     - 78.84 dB
+     - 79.65 dB
+     - 78.65 dB
    * - SNDR, low power, nominal
-     - 83.33 dB
-     - 85.66 dB
-     - 85.54 dB
+     - 84.20 dB
+     - 85.81 dB
+     - 85.19 dB
    * - SNDR, low power, worst of 40 comparator samples
-     - 82.12 dB
-     - 82.78 dB
-     - 84.84 dB
+     - 82.72 dB
+     - 83.83 dB
+     - 84.62 dB
    * - SNDR, low power, worst of 40 ladder samples
-     - 77.26 dB
-     - 79.38 dB
-     - 79.22 dB
+     - 78.81 dB
+     - 79.67 dB
+     - 78.70 dB
    * - v1 peak, fast / low power
-     - 0.367 / 0.397 V
-     - 0.383 / 0.401 V
-     - 0.366 / 0.397 V
+     - 0.376 / 0.392 V
+     - 0.392 / 0.402 V
+     - 0.364 / 0.388 V
    * - v2 peak, fast / low power
-     - 0.225 / 0.282 V
-     - 0.253 / 0.295 V
-     - 0.217 / 0.270 V
+     - 0.232 / 0.271 V
+     - 0.245 / 0.298 V
+     - 0.225 / 0.265 V
 
 The peaks are the largest over the nominal loop and all 40 comparator
-samples. In low-power mode the samples take v1 to the 0.4 V clip at
-slow_cold, which signoff/pending records. The output spectra of the nominal
+samples. In low-power mode the samples take v1 to the clip at slow_cold,
+0.402 V, the end of that corner's gain walk, which signoff/pending records. The output spectra of the nominal
 loop at tt are shown in model_spectrum.png, and the SNDR against input level
 in model_sndr_level.png. Both plots and the histograms of section 6 are
 drawn by ``make model-plots`` from the tt run of the model bench.
@@ -375,9 +371,9 @@ drawn by ``make model-plots`` from the tt run of the model bench.
 
 The histograms below show v1 and v2 of the nominal model loop at the
 sampling edge for the -3 dBFS tone at tt. The whole-circuit runs at
-±0.5 V DC of the CI run of a5d25ab peaked at 0.236 V to 0.332 V (v1) and
-0.141 V to 0.174 V (v2), and their histograms are in
-integrator_histograms.png.
+±0.5 V DC of the CI run of be82038 peaked at 0.236 V to 0.309 V (v1) and
+0.138 V to 0.162 V (v2). integrator_histograms.png shows the histograms of
+an earlier typical run, drawn by ``make histograms``.
 
 .. image:: model_histograms.png
 
@@ -392,7 +388,7 @@ in-band .noise of OTA1 and of the ladder taps, each turned into a white
 sequence of the same in-band power. OTA2's .noise and the kT/C of Cs2 enter
 at the second integrator's input. Comparator and summer noise are shaped
 by the loop and left out. The table gives the figures of the model bench
-runs on commit 2d28b46.
+in the CI run of commit be82038.
 
 .. list-table::
    :header-rows: 1
@@ -402,21 +398,21 @@ runs on commit 2d28b46.
      - slow_cold
      - fast_hot
    * - OTA1 in-band input noise, fast / low power
-     - 11.69 / 10.79 uV rms
-     - 10.79 / 9.86 uV rms
-     - 13.22 / 12.69 uV rms
+     - 11.76 / 11.07 uV rms
+     - 10.82 / 10.03 uV rms
+     - 13.18 / 13.20 uV rms
    * - OTA2 in-band input noise, fast / low power
-     - 102.5 / 98.3 uV rms
-     - 99.9 / 95.9 uV rms
-     - 107.2 / 105.9 uV rms
+     - 101.5 / 97.5 uV rms
+     - 99.0 / 95.2 uV rms
+     - 105.8 / 105.1 uV rms
    * - Ladder in-band noise at the DAC taps, fast / low power
      - 1.52 / 0.76 uV rms
      - 1.41 / 0.71 uV rms
      - 1.67 / 0.84 uV rms
    * - Input noise a clock, fast / low power
-     - 159.6 / 155.1 uV rms
-     - 143.0 / 138.3 uV rms
-     - 182.6 / 179.8 uV rms
+     - 159.9 / 156.4 uV rms
+     - 143.2 / 139.1 uV rms
+     - 182.5 / 182.2 uV rms
 
 The in-band part of the input noise is the figure a clock divided by the
 square root of 64, about 20 uV rms at tt (kT/C about 16 uV, OTA1 about
@@ -429,10 +425,9 @@ The modulator bench runs the model at the corner with the nominal loop from
 its own block runs and the same ±0.5 V inputs as its four whole-circuit
 runs, and prints the distance between the triangular-windowed outputs as
 agreement_fast_mv and agreement_low_power_mv. The table below gives the
-design run at tt on commit 2d28b46 (``signoff sim signoff/agrelta.toml
-modulator --corner tt --samples 0``, extracted first integrator). In the
-CI run of e4fd213 the agreement was 0.069 mV to 0.137 mV in both modes over
-the three corners.
+run at tt in the CI run of commit be82038 (extracted first integrator).
+Over the three corners the agreement was 0.137 mV to 0.206 mV in both
+modes.
 
 .. list-table::
    :header-rows: 1
@@ -443,30 +438,30 @@ the three corners.
      - Transistors, low power
      - Model, low power
    * - +0.5 V
-     - 500.48 mV
-     - 500.55 mV
-     - 500.41 mV
-     - 500.55 mV
+     - 500.618 mV
+     - 500.549 mV
+     - 500.549 mV
+     - 500.549 mV
    * - -0.5 V
-     - -500.48 mV
-     - -500.55 mV
-     - -500.41 mV
-     - -500.55 mV
+     - -500.481 mV
+     - -500.618 mV
+     - -500.481 mV
+     - -500.618 mV
    * - agreement
-     - 0.069 mV
+     - 0.137 mV
      -
      - 0.137 mV
      -
 
-The block runs that set the model took 599 s of CPU beside the four
-whole-circuit runs, which took 1306 s to 1469 s each.
+The block runs that set the model took 503 s of CPU beside the four
+whole-circuit runs, which took 1077 s to 1130 s each.
 
 9. Power
 --------
 
 The power rows count VDD, both reference rails and the master bias. The
-whole circuit drew 0.2006 mW in fast mode and 0.0961 mW in low-power mode at
-tt in the CI run of a5d25ab. The split by block has not been measured, and
+whole circuit drew 0.2015 mW in fast mode and 0.0963 mW in low-power mode at
+tt in the CI run of be82038. The split by block has not been measured, and
 the plan's budget is given in the table below for reference.
 
 .. list-table::
@@ -504,9 +499,9 @@ the plan's budget is given in the table below for reference.
 -------------------
 
 Only the first integrator is drawn (layout/integrator1.py). signoff gives
-16557 um² for ota1, 11679 um² for sc_integrator1 and 31273 um² for the
+17175 um² for ota1, 12016 um² for sc_integrator1 and 32713 um² for the
 integrator1 assembly, with zero DRC errors in the kit's KLayout deck and in
-Magic, and LVS matched, in the CI run of a5d25ab. The rest of the die is
+Magic, and LVS matched, in the CI run of be82038. The rest of the die is
 not drawn, so the die area is not measured. The plan's estimate is
 0.09 mm², of which about 12 pF of MIM capacitance and 0.03 mm² of ladder.
 
@@ -515,9 +510,9 @@ not drawn, so the die area is not measured. The plan's estimate is
 11. CPU time
 ------------
 
-The figures below are CPU seconds on one thread a run. The model bench's
-block runs took 1083 s to 1549 s a corner (three at a time, beside other
-runs), and the model itself about 15 s a mode for the nominal loop, 40
-comparator samples, 40 ladder samples and a level sweep. A whole-circuit run
-of 160 clocks takes 1610 s to 2250 s, and doc/cpu_time.rst gives the CI
-budget.
+The figures below are CPU seconds on one thread a run, from the CI run of
+commit be82038. The model bench's block runs took 748 s to 847 s a corner
+(three at a time, beside other runs), and the model itself 12 s to 18 s a
+mode for the nominal loop, 40 comparator samples, 40 ladder samples and a
+level sweep. A whole-circuit run of 160 clocks took 1077 s to 1189 s, and
+doc/cpu_time.rst gives the CI budget.

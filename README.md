@@ -47,8 +47,8 @@ typical whole-circuit run.
 ## 2 Results
 
 The table below is signoff's spec/table.md, with the row names added, from
-the clean-clone `.ci/run` of commit e4fd213 on 2026-12-24 (`signoff run` of
-both configurations, 8 cores, 105.5 minutes), which ended SIGNOFF PASS for
+the clean-clone `.ci/run` of commit be82038 on 2026-12-25 (`signoff run` of
+both configurations, 8 cores, 66 minutes), which ended SIGNOFF PASS for
 signoff/integrator1.toml and for signoff/agrelta.toml, with its three
 planted faults caught. The first OTA's gain, margin and mismatch rows, the
 conversion, power, start-up and agreement rows and the model's block runs
@@ -57,63 +57,62 @@ with every other cell from its schematic. signoff's status column says "on
 the schematic" for every row because each bench also holds schematic cells.
 The SNDR rows come from the model (agrelta/model.py), built at each corner
 from its own block runs, and the logic and flow rows from the RTL and the
-stock OpenROAD flow. The transistor figures equal those of the earlier CI
-run of commit a5d25ab, and the model, logic and flow figures those of the
-design runs on commits 2d28b46 and dad4b58. Every item that is not met or
-not run stands in signoff/pending. doc/datasheet.rst gives the same figures
-with the model's noise estimate and the CPU times.
+stock OpenROAD flow. The OTA gain rows read the incremental gain at the
+ends of the ±0.4 V swing as 20 mV chords for the first OTA and 0.1 V chords
+for the second. Every item that is not met or not run stands in
+signoff/pending. doc/datasheet.rst gives the same figures with the model's
+noise estimate and the CPU times.
 
 | Row | Description | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.481 | mV | tt | 0.481 | 0.481 | met on the schematic |
-| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.412 | mV | tt | 0.412 | 0.412 | met on the schematic |
-| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.481 | mV | tt | 0.481 | 0.481 | met on the schematic |
-| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.481 | mV | slow_cold | 0.412 | 0.481 | met on the schematic |
-| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 | 7 | clocks | fast_hot | 5 | 7 | met on the schematic |
-| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.2006 | mW | tt | 0.2006 | 0.2006 | met on the schematic |
-| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0961 | mW | tt | 0.0961 | 0.0961 | met on the schematic |
-| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.2006 | mW | tt | 0.2006 | 0.2006 | met on the schematic (stretch) |
-| ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 61.43 | dB | fast_hot | 61.43 | 66.739 | met on the schematic |
-| ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 61.861 | dB | fast_hot | 61.861 | 64.354 | met on the schematic |
-| ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 58.499 | dB | fast_hot | 58.499 | 65.616 | met on the schematic |
-| ota2_gain_low_power | second OTA with its CMFB, low-power bias (schematic) | at least 50 | 62.687 | dB | fast_hot | 62.687 | 65.096 | met on the schematic |
-| ota1_pm_differential_fast | first integrator, differential loop, fast-mode bias (extracted once drawn) | at least 60 | 85.853 | deg | fast_hot | 85.853 | 91.762 | met on the schematic |
-| ota1_pm_differential_low_power | first integrator, differential loop, low-power bias (extracted once drawn) | at least 60 | 83.876 | deg | fast_hot | 83.876 | 85.608 | met on the schematic |
-| ota1_pm_common_mode_fast | first integrator, common-mode loop through the CMFB, fast-mode bias (extracted once drawn) | at least 45 | 85.972 | deg | slow_cold | 85.972 | 86.483 | met on the schematic |
-| ota1_pm_common_mode_low_power | first integrator, common-mode loop through the CMFB, low-power bias (extracted once drawn) | at least 45 | 84.73 | deg | slow_cold | 84.73 | 85.152 | met on the schematic |
-| ota2_pm_differential_fast | second integrator, differential loop, fast-mode bias (schematic) | at least 60 | 86.392 | deg | fast_hot | 86.392 | 90.916 | met on the schematic |
-| ota2_pm_differential_low_power | second integrator, differential loop, low-power bias (schematic) | at least 60 | 86.109 | deg | fast_hot | 86.109 | 87.835 | met on the schematic |
-| ota2_pm_common_mode_fast | second integrator, common-mode loop through the CMFB, fast-mode bias (schematic) | at least 45 | 65.696 | deg | slow_cold | 65.696 | 67.932 | met on the schematic |
-| ota2_pm_common_mode_low_power | second integrator, common-mode loop through the CMFB, low-power bias (schematic) | at least 45 | 64.608 | deg | slow_cold | 64.608 | 66.972 | met on the schematic |
-| ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 65.987 | dB | slow_cold sample 20 | 65.987 | 67.049 | met on the schematic |
-| ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 63.252 | dB | slow_cold sample 20 | 63.252 | 65.263 | met on the schematic |
+| conversion_fast_typical | fast mode, whole modulator on transistors (schematic), typical | at most 10 | 0.618 | mV | tt | 0.618 | 0.618 | met on the schematic |
+| conversion_low_power_typical | low-power mode, whole modulator on transistors (schematic), typical | at most 10 | 0.549 | mV | tt | 0.549 | 0.549 | met on the schematic |
+| conversion_fast | fast mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.618 | mV | tt | 0.549 | 0.618 | met on the schematic |
+| conversion_low_power | low-power mode, whole modulator on transistors (first integrator extracted once drawn) | at most 10 | 0.618 | mV | fast_hot | 0.549 | 0.618 | met on the schematic |
+| startup | from a supply ramp with no initial conditions until both OTA output common modes are within 50 mV of VDD/2 and DOUT is known | at most 32 | 6 | clocks | tt | 6 | 6 | met on the schematic |
+| power_fast | fast mode, VDD plus reference rails plus master bias, transistors | at most 0.5 | 0.2015 | mW | tt | 0.2015 | 0.2015 | met on the schematic |
+| power_low_power | low-power mode, VDD plus reference rails plus master bias, transistors | at most 0.2 | 0.0963 | mW | tt | 0.0963 | 0.0963 | met on the schematic |
+| power_fast_stretch | fast mode, as power_fast | at most 0.35 | 0.2015 | mW | tt | 0.2015 | 0.2015 | met on the schematic (stretch) |
+| ota1_gain_fast | first OTA with its CMFB, fast-mode bias (extracted once drawn) | at least 50 | 61.904 | dB | fast_hot | 61.904 | 66.166 | met on the schematic |
+| ota1_gain_low_power | first OTA with its CMFB, low-power bias (extracted once drawn) | at least 50 | 59.673 | dB | fast_hot | 59.673 | 62.77 | met on the schematic |
+| ota2_gain_fast | second OTA with its CMFB, fast-mode bias (schematic) | at least 50 | 60.814 | dB | fast_hot | 60.814 | 65.659 | met on the schematic |
+| ota2_gain_low_power | second OTA with its CMFB, low-power bias (schematic) | at least 50 | 62.467 | dB | fast_hot | 62.467 | 64.642 | met on the schematic |
+| ota1_pm_differential_fast | first integrator, differential loop, fast-mode bias (extracted once drawn) | at least 60 | 85.194 | deg | fast_hot | 85.194 | 91.142 | met on the schematic |
+| ota1_pm_differential_low_power | first integrator, differential loop, low-power bias (extracted once drawn) | at least 60 | 83.53 | deg | fast_hot | 83.53 | 85.289 | met on the schematic |
+| ota1_pm_common_mode_fast | first integrator, common-mode loop through the CMFB, fast-mode bias (extracted once drawn) | at least 45 | 85.634 | deg | slow_cold | 85.634 | 86.293 | met on the schematic |
+| ota1_pm_common_mode_low_power | first integrator, common-mode loop through the CMFB, low-power bias (extracted once drawn) | at least 45 | 84.645 | deg | slow_cold | 84.645 | 85.146 | met on the schematic |
+| ota2_pm_differential_fast | second integrator, differential loop, fast-mode bias (schematic) | at least 60 | 86.354 | deg | fast_hot | 86.354 | 90.887 | met on the schematic |
+| ota2_pm_differential_low_power | second integrator, differential loop, low-power bias (schematic) | at least 60 | 86.169 | deg | fast_hot | 86.169 | 87.854 | met on the schematic |
+| ota2_pm_common_mode_fast | second integrator, common-mode loop through the CMFB, fast-mode bias (schematic) | at least 45 | 67 | deg | slow_cold | 67 | 69.161 | met on the schematic |
+| ota2_pm_common_mode_low_power | second integrator, common-mode loop through the CMFB, low-power bias (schematic) | at least 45 | 66.152 | deg | slow_cold | 66.152 | 68.334 | met on the schematic |
+| ota1_gain_mismatch_fast | first OTA, fast-mode bias, every sample (extracted once drawn) | at least 45 | 65.182 | dB | slow_cold sample 20 | 65.182 | 66.618 | met on the schematic |
+| ota1_gain_mismatch_low_power | first OTA, low-power bias, every sample (extracted once drawn) | at least 45 | 61.423 | dB | slow_cold sample 20 | 61.423 | 63.819 | met on the schematic |
 | comparator_offset | one StrongARM comparator, untrimmed, magnitude, every sample (schematic) | at most 40 | 10.644 | mV | slow_cold sample 9 | 0.097656 | 10.644 | met on the schematic |
-| sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.44 | dB | tt | 82.44 | 84.65 | met, model |
-| sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.12 | dB | tt | 82.12 | 84.84 | met, model |
-| sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.59 | dB | tt | 77.59 | 79.55 | met, model (stretch) |
-| sndr_low_power_ladder_mismatch | model, 6.25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 77.26 | dB | tt | 77.26 | 79.38 | met, model (stretch) |
-| model_agreement_fast | model against transistors, windowed output at +-0.5 V DC, fast mode | at most 5 | 0.137 | mV | fast_hot | 0.069 | 0.137 | met on the schematic |
-| model_agreement_low_power | model against transistors, windowed output at +-0.5 V DC, low-power mode | at most 5 | 0.137 | mV | tt | 0.069 | 0.137 | met on the schematic |
+| sndr_fast | model, 25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 83.25 | dB | tt | 83.25 | 84.81 | met on the schematic |
+| sndr_low_power | model, 6.25 kHz band, schematic DAC levels, worst-sample comparator offsets | at least 74 | 82.72 | dB | tt | 82.72 | 84.62 | met on the schematic |
+| sndr_fast_ladder_mismatch | model, 25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 78.65 | dB | fast_hot | 78.65 | 79.65 | met on the schematic (stretch) |
+| sndr_low_power_ladder_mismatch | model, 6.25 kHz band, worst mismatch sample's ladder taps, untrimmed | at least 74 | 78.7 | dB | fast_hot | 78.7 | 79.67 | met on the schematic (stretch) |
+| model_agreement_fast | model against transistors, windowed output at +-0.5 V DC, fast mode | at most 5 | 0.206 | mV | fast_hot | 0.137 | 0.206 | met on the schematic |
+| model_agreement_low_power | model against transistors, windowed output at +-0.5 V DC, low-power mode | at most 5 | 0.206 | mV | fast_hot | 0.137 | 0.206 | met on the schematic |
 | logic_bench | self-checking bench of the RTL around the quantizer model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | logic_reset | output bits unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | flow_violations | routing, DRC and antenna violations of the stock flow's result | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| flow_setup_slack_slow | worst setup slack, slow corner, 5% derate | at least 0 | 0.2745 | ns | tt | 0.2745 | 0.2745 | met |
-| flow_hold_slack_slow | worst hold slack, slow corner, 5% derate | at least 0 | 1.1829 | ns | tt | 1.1829 | 1.1829 | met |
-| flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 | 1.5258 | ns | tt | 1.5258 | 1.5258 | met |
-| flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 | 0.4178 | ns | tt | 0.4178 | 0.4178 | met |
+| flow_setup_slack_slow | worst setup slack, slow corner, 5% derate | at least 0 | 0.6018 | ns | tt | 0.6018 | 0.6018 | met |
+| flow_hold_slack_slow | worst hold slack, slow corner, 5% derate | at least 0 | 0.6835 | ns | tt | 0.6835 | 0.6835 | met |
+| flow_setup_slack_fast | worst setup slack, fast corner, 5% derate | at least 0 | 1.5165 | ns | tt | 1.5165 | 1.5165 | met |
+| flow_hold_slack_fast | worst hold slack, fast corner, 5% derate | at least 0 | 0.2179 | ns | tt | 0.2179 | 0.2179 | met |
 
 In the same run signoff/integrator1.toml had zero DRC errors in the kit's
 KLayout deck and Magic's rules, LVS matched for all three cells, its gain
-row at 61.43 dB (fast_hot) to 66.74 dB (extracted), and its layout fault
+row at 61.90 dB (fast_hot) to 66.17 dB (extracted), and its layout fault
 caught by LVS.
 
 ### 2.1 Integrator swing and drawn area
 
 In the same run the v1 peaks of the twelve whole-circuit runs were 0.236 V
-to 0.332 V and the v2 peaks 0.141 V to 0.174 V, inside the ±0.4 V that the
-gain rows cover, where the first landing's v2 reached 0.49 V at slow_cold.
-signoff gives the drawn areas as 16557 um² for ota1, 11679 um² for
-sc_integrator1 and 31273 um² for the integrator1 assembly
+to 0.309 V and the v2 peaks 0.138 V to 0.162 V, inside the ±0.4 V that the
+gain rows cover. signoff gives the drawn areas as 17175 um² for ota1,
+12016 um² for sc_integrator1 and 32713 um² for the integrator1 assembly
 (doc/integrator1_layout.png).
 
 ## 3 Pins
