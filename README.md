@@ -57,9 +57,9 @@ with every other cell from its schematic. signoff's status column says "on
 the schematic" for every row because each bench also holds schematic cells.
 The SNDR rows come from the model (agrelta/model.py), built at each corner
 from its own block runs, and the logic and flow rows from the RTL and the
-stock OpenROAD flow. The OTA gain rows read the incremental gain at the
-ends of the ±0.4 V swing as 20 mV chords for the first OTA and 0.1 V chords
-for the second. Every item that is not met or not run stands in
+stock OpenROAD flow. The first OTA's gain rows read the incremental gain
+at the ends of the ±0.4 V swing as 20 mV chords, and the second OTA's rows
+read 0.1 V chords across it. Every item that is not met or not run stands in
 signoff/pending. doc/datasheet.rst gives the same figures with the model's
 noise estimate and the CPU times.
 
